@@ -1,0 +1,49 @@
+# dogpump: make targets (see README.md)
+#   make typ      the whole rail at typical: start-up from 0 V, load steps 5/50 uA, power-down
+#   make corners  every bench at each corner, with the comparator's 50-sample mismatch run
+#   make test     what CI runs: the whole signoff run, then the pending list
+#   make core     draw the core and run signoff run   (not built yet)
+#   make vi       open-loop output against load        (not built yet)
+#   make model    fit the model against the transistors (not built yet)
+SHELL   := /bin/bash
+CONFIG  := signoff/dogpump.toml
+BENCHES := reg ripple rail bootsw boost2x nonoverlap
+CORNERS := tt ss_cold ss_hot ff_hot
+PYTHON  ?= python3
+
+.PHONY: typ corners test core vi model tools deps clean
+
+tools:
+	@test -n "$$PDK_ROOT" || { echo "dogpump: PDK_ROOT is not set (the IHP SG13G2 kit lives under it)"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "dogpump: no ihp-sg13g2 kit under PDK_ROOT=$$PDK_ROOT"; exit 1; }
+	@for t in signoff ngspice iverilog vvp $(PYTHON); do \
+	  command -v $$t >/dev/null || { echo "dogpump: missing tool: $$t"; exit 1; }; done
+
+# The controller for ngspice's d_cosim (Icarus); a build product, never committed.
+build/ctrl.vvp: rtl/ctrl.sv | tools
+	@mkdir -p build
+	iverilog -g2012 -o $@ rtl/ctrl.sv
+
+# Python packages the benches and plots import, installed when missing.
+deps:
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+
+typ: tools deps build/ctrl.vvp
+	signoff sim $(CONFIG) rail --corner tt
+	$(PYTHON) benches/plot_rail.py build/signoff/dogpump.sim.rail/spec/rail/tt docs/rail_typ.png
+
+corners: tools build/ctrl.vvp
+	@set -e; for b in $(BENCHES); do for c in $(CORNERS); do \
+	  signoff sim $(CONFIG) $$b --corner $$c; done; done
+	signoff sim $(CONFIG) offset --corner tt --samples 50
+
+test: tools deps build/ctrl.vvp
+	@rc=0; signoff run $(CONFIG) || rc=$$?; \
+	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$rc
+
+core vi model:
+	@echo "dogpump: make $@ is not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,188 @@
+nonoverlap: dead times, shot window delay and power-down state of both slices
+* clk 20 MHz (rises at 5 + 50k ns, falls at 30 + 50k ns, 0.1 ns edges). pd is high until
+* 57 ns, then low. The controller's shots change 3 ns after clk falls (its slowest):
+* slice a shoots in the clock-low halves starting at 80, 130 and 230 ns, slice b at 130 and
+* 230 ns (shots of both slices together, a lone shot, a repeated shot, a skipped clock).
+* Loads as in the rail: each phase output 50 fF of hv gates; p1 and p2 each drive a capdrv
+* into 4.4 pF, p1b/p2b drive a boost2x with 60 fF on each output; ven 2 pF; ckc 20 fF.
+* Figures (every time at 50 % of vdd):
+*   dead_ns   the dead time farthest toward a limit (1-2 ns) over every transition of both
+*             slices: p1 fall to p2 rise and p2 fall to p1 rise, and the same on the
+*             complements (p1b rise to p2b fall, p2b rise to p1b fall)
+*   window_ns the shortest delay from clk's falling edge to p1's fall, over every shot
+*   pd_mv     the highest level of any phase output or ven while pd is high (20-55 ns)
+.include ../netlist/capdrv.sp
+.include ../netlist/boost2x.sp
+
+* Power-up: every source is 0 V at t = 0, so the operating point is all nodes at 0 V (the
+* operating point with the supply up does not converge at ss_cold, and ngspice would fall
+* back to a transient one); vdd and pd rise together in 2 ns and pd then holds the state.
+vdd vdd 0 pwl(0 0 2n {vdd})
+vss vss 0 0
+vclk clk 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 24.9n 50n)
+vpd pd 0 pwl(0 0 2n {vdd} 56.9n {vdd} 57.1n 0)
+vsa shot_a 0 pwl(0 0 82.9n 0 83.1n {vdd} 182.9n {vdd} 183.1n 0 232.9n 0 233.1n {vdd} 282.9n {vdd} 283.1n 0)
+vsb shot_b 0 pwl(0 0 132.9n 0 133.1n {vdd} 182.9n {vdd} 183.1n 0 232.9n 0 233.1n {vdd} 282.9n {vdd} 283.1n 0)
+xdut vdd vss clk pd shot_a shot_b ven ckc a_p1 a_p1b a_p2 a_p2b b_p1 b_p1b b_p2 b_p2b nonoverlap
+
+* loads
+ca1 a_p1 0 50f
+ca1b a_p1b 0 50f
+ca2 a_p2 0 50f
+ca2b a_p2b 0 50f
+cb1 b_p1 0 50f
+cb1b b_p1b 0 50f
+cb2 b_p2 0 50f
+cb2b b_p2b 0 50f
+xda1 vdd vss a_p1 a_b1 capdrv
+xda2 vdd vss a_p2 a_b2 capdrv
+xdb1 vdd vss b_p1 b_b1 capdrv
+xdb2 vdd vss b_p2 b_b2 capdrv
+cba1 a_b1 0 4.4p
+cba2 a_b2 0 4.4p
+cbb1 b_b1 0 4.4p
+cbb2 b_b2 0 4.4p
+xba vdd vss a_p1b a_p2b a_ck2 a_ck2b boost2x
+xbb vdd vss b_p1b b_p2b b_ck2 b_ck2b boost2x
+cka a_ck2 0 60f
+ckab a_ck2b 0 60f
+ckb b_ck2 0 60f
+ckbb b_ck2b 0 60f
+cven ven 0 2p
+cckc ckc 0 20f
+
+.tran 0.01n 300n
+.control
+run
+let vh = vecmax(v(vdd))/2
+let dmin = 1
+let dmax = 0
+let wmin = 1
+* a measure that fails keeps its old value: each starts at -1 and a -1 left over voids the run
+let bad = 0
+* each shot window, from a little before clk's falling edge (td) on
+set sl = a
+foreach tf 79n 129n 229n
+  let tc = -1
+  let t1f = -1
+  let t2r = -1
+  let t2f = -1
+  let t1r = -1
+  let u1r = -1
+  let u2f = -1
+  let u2r = -1
+  let u1f = -1
+  meas tran tc  when v(clk)=$&vh fall=1 td=$tf > /dev/null
+  meas tran t1f when v({$sl}_p1)=$&vh fall=1 td=$tf > /dev/null
+  meas tran t2r when v({$sl}_p2)=$&vh rise=1 td=$tf > /dev/null
+  meas tran t2f when v({$sl}_p2)=$&vh fall=1 td=$tf > /dev/null
+  meas tran t1r when v({$sl}_p1)=$&vh rise=1 td=$tf > /dev/null
+  meas tran u1r when v({$sl}_p1b)=$&vh rise=1 td=$tf > /dev/null
+  meas tran u2f when v({$sl}_p2b)=$&vh fall=1 td=$tf > /dev/null
+  meas tran u2r when v({$sl}_p2b)=$&vh rise=1 td=$tf > /dev/null
+  meas tran u1f when v({$sl}_p1b)=$&vh fall=1 td=$tf > /dev/null
+  let tv = vector(9)
+  let tv[0] = tc
+  let tv[1] = t1f
+  let tv[2] = t2r
+  let tv[3] = t2f
+  let tv[4] = t1r
+  let tv[5] = u1r
+  let tv[6] = u2f
+  let tv[7] = u2r
+  let tv[8] = u1f
+  if vecmin(tv) < 0
+    let bad = 1
+  end
+  let wd = t1f - tc
+  let d = vector(4)
+  let d[0] = t2r - t1f
+  let d[1] = t1r - t2f
+  let d[2] = u2f - u1r
+  let d[3] = u1f - u2r
+  if vecmin(d) < dmin
+    let dmin = vecmin(d)
+  end
+  if vecmax(d) > dmax
+    let dmax = vecmax(d)
+  end
+  if wd < wmin
+    let wmin = wd
+  end
+end
+set sl = b
+foreach tf 129n 229n
+  let tc = -1
+  let t1f = -1
+  let t2r = -1
+  let t2f = -1
+  let t1r = -1
+  let u1r = -1
+  let u2f = -1
+  let u2r = -1
+  let u1f = -1
+  meas tran tc  when v(clk)=$&vh fall=1 td=$tf > /dev/null
+  meas tran t1f when v({$sl}_p1)=$&vh fall=1 td=$tf > /dev/null
+  meas tran t2r when v({$sl}_p2)=$&vh rise=1 td=$tf > /dev/null
+  meas tran t2f when v({$sl}_p2)=$&vh fall=1 td=$tf > /dev/null
+  meas tran t1r when v({$sl}_p1)=$&vh rise=1 td=$tf > /dev/null
+  meas tran u1r when v({$sl}_p1b)=$&vh rise=1 td=$tf > /dev/null
+  meas tran u2f when v({$sl}_p2b)=$&vh fall=1 td=$tf > /dev/null
+  meas tran u2r when v({$sl}_p2b)=$&vh rise=1 td=$tf > /dev/null
+  meas tran u1f when v({$sl}_p1b)=$&vh fall=1 td=$tf > /dev/null
+  let tv = vector(9)
+  let tv[0] = tc
+  let tv[1] = t1f
+  let tv[2] = t2r
+  let tv[3] = t2f
+  let tv[4] = t1r
+  let tv[5] = u1r
+  let tv[6] = u2f
+  let tv[7] = u2r
+  let tv[8] = u1f
+  if vecmin(tv) < 0
+    let bad = 1
+  end
+  let wd = t1f - tc
+  let d = vector(4)
+  let d[0] = t2r - t1f
+  let d[1] = t1r - t2f
+  let d[2] = u2f - u1r
+  let d[3] = u1f - u2r
+  if vecmin(d) < dmin
+    let dmin = vecmin(d)
+  end
+  if vecmax(d) > dmax
+    let dmax = vecmax(d)
+  end
+  if wd < wmin
+    let wmin = wd
+  end
+end
+meas tran pa1 max v(a_p1) from=20n to=55n > /dev/null
+meas tran pa2 max v(a_p2) from=20n to=55n > /dev/null
+meas tran pb1 max v(b_p1) from=20n to=55n > /dev/null
+meas tran pb2 max v(b_p2) from=20n to=55n > /dev/null
+meas tran pv max v(ven) from=20n to=55n > /dev/null
+let pdv = vector(5)
+let pdv[0] = pa1
+let pdv[1] = pa2
+let pdv[2] = pb1
+let pdv[3] = pb2
+let pdv[4] = pv
+let pd_mv = 1e3*vecmax(pdv)
+* the dead time with the smaller margin to its limit (1 ns below, 2 ns above)
+let dead_ns = 1e9*dmin
+if (2e-9 - dmax) < (dmin - 1e-9)
+  let dead_ns = 1e9*dmax
+end
+let window_ns = 1e9*wmin
+if bad > 0
+  echo "nonoverlap bench: a phase edge was not found, no figures"
+else
+  echo "dead_ns = $&dead_ns"
+  echo "window_ns = $&window_ns"
+  echo "pd_mv = $&pd_mv"
+end
+.endc
+.end

@@ -1,0 +1,39 @@
+"""Plots the rail bench (start-up, load steps, power-down): vout, the shots of both slices, ready.
+
+usage: plot_rail.py RUN_FOLDER OUT.png   (RUN_FOLDER holds rail.raw from `signoff sim ... rail`)
+"""
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rawfile  # noqa: E402
+
+
+def main(run, out):
+    v = rawfile.read(os.path.join(run, "rail.raw"))
+    t = v["time"] * 1e6
+    fig, (ax0, ax1) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2),
+                                   gridspec_kw={"height_ratios": [3, 1.4]})
+    ax0.plot(t, v["v(vout)"], lw=0.8, color="C0", label="vout")
+    ax0.axhspan(1.92, 2.08, color="C2", alpha=0.15, label="1.92-2.08 V")
+    ax0.set_ylabel("V")
+    ax0.legend(loc="lower right", fontsize=8)
+    title = open(os.path.join(run, "run.sp")).readline().strip("* \n")
+    ax0.set_title(f"dogpump rail bench ({title})", fontsize=9)
+    vdd = v["v(vdd)"]
+    for k, (name, lab) in enumerate([("xdut.a_p2", "shot a"), ("xdut.b_p2", "shot b"),
+                                     ("ready", "ready"), ("pd", "pd")]):
+        ax1.plot(t, rawfile.node(v, name) / vdd + 1.3 * k, lw=0.6, label=lab)
+    ax1.set_yticks([0.5 + 1.3 * k for k in range(4)], ["shot a", "shot b", "ready", "pd"],
+                   fontsize=8)
+    ax1.set_xlabel("time (us)")
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])

@@ -1,0 +1,316 @@
+`timescale 1ns/1ps
+// Self-checking testbench of rtl/ctrl.sv (Icarus, -g2012).
+//
+// +list=FILE names the case files (tests/cases/ctrl_*.txt), one a line. A case file holds
+// one directive a line ('#' starts a comment):
+//   case NAME                 start of a case (for the messages)
+//   run R PD CMP [ABRY]       R clocks; PD = 0 or 1 (set 10 ns after the rising edge) or
+//                             p (pd = 0, then a 3 ns pd pulse 10 ns after the falling edge);
+//                             CMP = the comparator latch (1 = low sample), set 3 ns after the
+//                             rising edge; ABRY = shot_a shot_b ready byp expected after
+//                             each falling edge (x = any)
+//   random SEED N             N clocks of pseudo-random cmp, with short pd pulses now and then
+//   plant NAME Q VDD C I CLR  closed loop with a charge-per-clock plant: Q pC a slice a shot,
+//                             vout from VDD V, C pF in all, I uA load; CLR = 1 if strong must
+//                             clear in clocks 40-240 after enable, 0 if it must stay set
+//
+// Beside the case's own expectations, every clock is checked against a reference model
+// of the rules, written from the sample history (not from counters):
+//   hold  : byp = 1 at release edges 3..18 (edges 1 and 2 are the reset synchroniser's),
+//           no shot before edge 19
+//   R7    : no shot follows a high sample
+//   shot_a: = low sample after the hold
+//   R1    : shot_b = low and strong; strong = 1 while ready = 0, else set by the latest
+//           three lows in a row, cleared by the latest two highs in a row
+//   ready : 1 from 8 edges after the first high sample after the hold, until pd
+//   pd    : all outputs 0 within 1 ns of pd rising (asynchronous assert)
+//   reg   : outputs change only within 1 ns after a falling edge, or with pd
+module ctrl_tb;
+
+  localparam real TCK = 50.0;  // 20 MHz
+
+  logic clk = 1'b0, pd = 1'b1, cmp = 1'b0;
+  wire  shot_a, shot_b, ready, byp;
+
+  ctrl dut (.clk, .pd, .cmp, .shot_a, .shot_b, .ready, .byp);
+
+  always #(TCK / 2) clk = ~clk;
+
+  int    failures = 0, checks = 0;
+  int    n_pass = 0, n_fail = 0;  // cases
+  int    case_f0 = -1;            // failures when the open case began, -1 if none is open
+  string cname = "none";
+  int    clock_no = 0;  // clocks since the start of the case
+
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL %s clock %0d: %s", cname, clock_no, what);
+  endtask
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) fail(what);
+  endtask
+
+  // ---------------------------------------------------------------- reference model
+  localparam int MAXH = 1 << 16;
+  bit   hist_low [MAXH];    // samples after the hold, since the last release
+  bit   hist_rdy [MAXH];    // ready after each of those edges
+  int   nh;                 // samples after the hold so far
+  int   rel;                // falling edges since pd was last seen high
+  int   first_high;         // index of the first high sample after the hold, or -1
+  bit   e_shot_a, e_shot_b, e_ready, e_byp, e_strong, e_use, e_low;
+
+  function automatic bit strong_at(input int n);
+    // strong after sample n: walk back to the latest event that decides it
+    for (int m = n; m >= 0; m--) begin
+      if (!hist_rdy[m]) return 1'b1;
+      if (m >= 2 && hist_low[m] && hist_low[m-1] && hist_low[m-2]) return 1'b1;
+      if (m >= 1 && !hist_low[m] && !hist_low[m-1]) return 1'b0;
+    end
+    return 1'b1;  // not reached: sample 0 comes before ready
+  endfunction
+
+  task automatic ref_reset();
+    rel = 0; nh = 0; first_high = -1;
+  endtask
+
+  initial ref_reset();
+  always @(posedge pd) ref_reset();
+
+  // on each falling edge, with pd and cmp as they stand at the edge
+  task automatic ref_edge();
+    if (pd) ref_reset();
+    else rel++;
+    e_byp = (rel >= 3 && rel <= 18);
+    e_use = (rel >= 19);
+    e_low = e_use && cmp;
+    e_ready = 1'b0; e_strong = 1'b1;
+    if (e_use && nh < MAXH) begin
+      hist_low[nh] = cmp;
+      if (!cmp && first_high < 0) first_high = nh;
+      e_ready = (first_high >= 0) && (nh - first_high >= 8);
+      hist_rdy[nh] = e_ready;
+      e_strong = strong_at(nh);
+      nh++;
+    end
+    e_shot_a = e_low;
+    e_shot_b = e_low && e_strong;
+  endtask
+
+  // just after each falling edge, once the flops have settled
+  bit use_now, high_now;
+  task automatic ref_check();
+    check(!(use_now && high_now && (shot_a || shot_b)),
+          $sformatf("R7: shot after a high sample (shot_a %b shot_b %b)", shot_a, shot_b));
+    check(use_now || (!shot_a && !shot_b),
+          $sformatf("hold: shot before the hold ended (release edge %0d)", rel));
+    check(shot_a === e_shot_a, $sformatf("shot_a %b, expected %b", shot_a, e_shot_a));
+    check(shot_b === e_shot_b,
+          $sformatf("R1: shot_b %b, expected %b (strong %b, ready %b)", shot_b, e_shot_b, e_strong, e_ready));
+    check(ready === e_ready, $sformatf("ready %b, expected %b", ready, e_ready));
+    check(byp === e_byp, $sformatf("byp %b, expected %b (release edge %0d)", byp, e_byp, rel));
+  endtask
+
+  // ---------------------------------------------------------------- timing checks
+  // clk starts low and toggles every TCK/2: the falling edges fall at multiples of TCK
+  always @(shot_a or shot_b or ready or byp) begin
+    realtime since_fall;
+    since_fall = $realtime - TCK * $floor($realtime / TCK);
+    if ($realtime > 0 && !pd && since_fall > 1.0)
+      fail($sformatf("reg: an output changed %.1f ns after the falling edge", since_fall));
+  end
+
+  always @(posedge pd) begin
+    #1;
+    check({shot_a, shot_b, ready, byp} === 4'b0000,
+          $sformatf("pd: outputs %b%b%b%b 1 ns after pd rose", shot_a, shot_b, ready, byp));
+  end
+
+  // ---------------------------------------------------------------- one clock
+  // The clock starts at a rising edge; the comparator's latch changes 3 ns after it.
+  task automatic one_clock(input byte pdc, input bit c, input string exp);
+    @(posedge clk);
+    clock_no++;
+    #3 cmp = c;
+    #7 if (pdc == "1") pd = 1'b1; else pd = 1'b0;
+    @(negedge clk);
+    ref_edge();
+    use_now = e_use; high_now = !cmp;
+    #5 ref_check();
+    if (exp.len() == 4) begin
+      logic [3:0] got;
+      got = {shot_a, shot_b, ready, byp};
+      for (int i = 0; i < 4; i++)
+        if (exp[i] != "x")
+          check(got[3-i] === (exp[i] == "1"),
+                $sformatf("case expects %s (shot_a shot_b ready byp), got %b", exp, got));
+    end
+    if (pdc == "p") begin
+      #5 pd = 1'b1;
+      #3 pd = 1'b0;
+    end
+  endtask
+
+  // ---------------------------------------------------------------- random stimuli
+  task automatic run_random(input int seed, input int n);
+    logic [15:0] lfsr;
+    lfsr = 16'(seed) | 16'h1;
+    for (int k = 0; k < n; k++) begin
+      byte pdc;
+      lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+      pdc = (lfsr[11:4] == 8'd0) ? "p" : (lfsr[15:9] == 7'd0) ? "1" : "0";
+      // runs of lows and highs, as a regulating loop gives
+      one_clock(pdc, lfsr[1] ^ (lfsr[2] & lfsr[3]), "");
+    end
+  endtask
+
+  // ---------------------------------------------------------------- closed loop
+  // Charge per clock: the comparator decides on vout at the rising edge; the shots land
+  // 4 ns after the falling edge; the load drains I continuously; byp holds vout at vdd.
+  real vout, t_last;
+  real p_q, p_vdd, p_c, p_i;
+
+  task automatic drain();
+    vout = vout - p_i * ($realtime - t_last) * 1e-9 / p_c;
+    t_last = $realtime;
+    if (byp && vout < p_vdd) vout = p_vdd;
+  endtask
+
+  task automatic run_plant(input string pname, input real q_pc, input real vdd_v,
+                           input real c_pf, input real i_ua, input int clears);
+    real vmin, vmax, rmin, rmax;
+    int  t_ready, n_a, n_ab, n_a_only_late, n_ab_late;
+    p_q = q_pc * 1e-12; p_vdd = vdd_v; p_c = c_pf * 1e-12; p_i = i_ua * 1e-6;
+    vmin = 1e9; vmax = -1e9; rmin = 1e9; rmax = -1e9;
+    t_ready = -1; n_a = 0; n_ab = 0; n_a_only_late = 0; n_ab_late = 0;
+    // power-down, vout at vdd
+    for (int k = 0; k < 3; k++) one_clock("1", 1'b0, "0000");
+    vout = p_vdd; t_last = $realtime;
+    // enable: pd falls in the first of these clocks
+    for (int k = 1; k <= 240; k++) begin
+      @(posedge clk);
+      clock_no++;
+      drain();
+      #3 cmp = (vout < 2.0);
+      #7 pd = 1'b0;
+      @(negedge clk);
+      ref_edge();
+      use_now = e_use; high_now = !cmp;
+      #4 drain();
+      // the load ramps vout down between deliveries: the valley is just before one,
+      // the peak just after it
+      if (k > 40) begin
+        if (vout < vmin) vmin = vout;
+        if (ready && vout < rmin) rmin = vout;
+      end
+      vout = vout + (int'(shot_a) + int'(shot_b)) * p_q / p_c;
+      if (k > 40) begin
+        if (vout > vmax) vmax = vout;
+        if (ready && vout > rmax) rmax = vout;
+        if (shot_a) n_a++;
+        if (shot_a && shot_b) n_ab++;
+        if (ready && shot_a && !shot_b) n_a_only_late++;
+        if (ready && shot_a && shot_b) n_ab_late++;
+      end
+      if (ready && t_ready < 0) t_ready = k;
+      #1 ref_check();
+    end
+    check(t_ready > 0, $sformatf("plant %s: ready never rose in 240 clocks", pname));
+    if (clears)
+      check(n_a_only_late > 0,
+            $sformatf("plant %s: strong never cleared in clocks 40-240 (%0d double shots after ready)",
+                      pname, n_ab_late));
+    else
+      check(n_a_only_late == 0,
+            $sformatf("plant %s: strong cleared in clocks 40-240 (%0d single shots after ready)",
+                      pname, n_a_only_late));
+    $display("info: plant %s (%.1f pC a slice, vdd %.2f V, %.0f pF, %.0f uA): ready at clock %0d;",
+             pname, q_pc, vdd_v, c_pf, i_ua, t_ready);
+    $display("info:   clocks 40-240: vout %.4f to %.4f V, %.1f mV pp; shots a %0d, a and b %0d",
+             vmin, vmax, (vmax - vmin) * 1e3, n_a, n_ab);
+    if (rmax > rmin)
+      $display("info:   after ready: vout %.4f to %.4f V, ripple %.1f mV pp; single shots %0d, double %0d",
+               rmin, rmax, (rmax - rmin) * 1e3, n_a_only_late, n_ab_late);
+  endtask
+
+  // ---------------------------------------------------------------- case files
+  task automatic close_case();
+    if (case_f0 >= 0) begin
+      if (failures == case_f0) n_pass++; else n_fail++;
+    end
+    case_f0 = -1;
+  endtask
+
+  task automatic run_file(input string path);
+    int    fd, code, r, seed, clr;
+    string line, word, a1, a2, a3, a4;
+    real   q, v, c, i;
+    fd = $fopen(path, "r");
+    if (fd == 0) begin
+      fail($sformatf("cannot open case file %s", path));
+      return;
+    end
+    while (!$feof(fd)) begin
+      line = "";
+      code = $fgets(line, fd);
+      if (code == 0) break;
+      // cut the comment and skip blank lines
+      for (int k = 0; k < line.len(); k++)
+        if (line[k] == "#") begin line = line.substr(0, k - 1); break; end
+      word = "";
+      code = $sscanf(line, "%s", word);
+      if (code < 1 || word == "") continue;
+      if (word == "case") begin
+        code = $sscanf(line, "%s %s", word, a1);
+        close_case();
+        cname = a1; clock_no = 0; case_f0 = failures;
+      end else if (word == "run") begin
+        a4 = "";
+        code = $sscanf(line, "%s %d %s %s %s", word, r, a2, a3, a4);
+        if (code < 4 || !(a2 == "0" || a2 == "1" || a2 == "p") || !(a3 == "0" || a3 == "1") ||
+            !(a4 == "" || a4.len() == 4))
+          fail($sformatf("%s: bad line: %s", path, line));
+        else
+          for (int k = 0; k < r; k++) one_clock(a2[0], a3 == "1", a4);
+      end else if (word == "random") begin
+        code = $sscanf(line, "%s %d %d", word, seed, r);
+        if (code < 3) fail($sformatf("%s: bad line: %s", path, line));
+        else run_random(seed, r);
+      end else if (word == "plant") begin
+        code = $sscanf(line, "%s %s %f %f %f %f %d", word, a1, q, v, c, i, clr);
+        if (code < 7) fail($sformatf("%s: bad line: %s", path, line));
+        else run_plant(a1, q, v, c, i, clr);
+      end else
+        fail($sformatf("%s: unknown directive: %s", path, line));
+    end
+    $fclose(fd);
+    close_case();
+  endtask
+
+  initial begin
+    string list, path;
+    int    fd, code, nfiles;
+    nfiles = 0;
+    if (!$value$plusargs("list=%s", list)) begin
+      fail("no +list=FILE of case files");
+    end else begin
+      fd = $fopen(list, "r");
+      if (fd == 0) fail($sformatf("cannot open the list %s", list));
+      else begin
+        while ($fscanf(fd, "%s", path) == 1) begin
+          nfiles++;
+          run_file(path);
+        end
+        $fclose(fd);
+      end
+      if (nfiles == 0) fail("no case files in the list");
+    end
+    if (n_pass + n_fail == 0) fail("no case ran");
+    $display("%0d checks in %0d cases from %0d case files", checks, n_pass + n_fail, nfiles);
+    $display("failures = %0d", failures);
+    $display("%0d passed, %0d failed", n_pass, n_fail);
+    $finish(0);
+  end
+
+endmodule
