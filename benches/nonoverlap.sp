@@ -3,15 +3,17 @@ nonoverlap: dead times, shot window delay and power-down state of both slices
 * 57 ns, then low. The controller's shots change 3 ns after clk falls (its slowest):
 * slice a shoots in the clock-low halves starting at 80, 130 and 230 ns, slice b at 130 and
 * 230 ns (shots of both slices together, a lone shot, a repeated shot, a skipped clock).
-* Loads as in the rail: each phase output 50 fF of hv gates; p1 and p2 each drive a capdrv
-* into 4.4 pF, p1b/p2b drive a boost2x with 60 fF on each output; ven 2 pF; ckc 20 fF.
+* Loads as in the rail (netlist/dogpump.sp, pumpslice.sp): each phase output 50 fF of hv gates;
+* p2b and p2 each drive a capdrv into 4.4 pF (b1 from NOT p2, b2 from p2); p1b/p2b drive a
+* boost2x with 60 fF on each output; ven 2 pF; ckc 20 fF.
 * Figures (every time at 50 % of vdd):
 *   dead_ns   the dead time farthest toward a limit (1-2 ns) over every transition of both
 *             slices: p1 fall to p2 rise and p2 fall to p1 rise, and the same on the
 *             complements (p1b rise to p2b fall, p2b rise to p1b fall)
 *   window_ns the shortest delay from clk's falling edge to p1's fall, over every shot
 *   pd_mv     the highest level of any phase output or ven while pd is high (20-55 ns)
-.include ../netlist/capdrv.sp
+* nonoverlap and capdrv are listed cells (signoff supplies them); boost2x is part of the drawn
+* core's schematic, which this bench does not instantiate, so it is included here
 .include ../netlist/boost2x.sp
 
 * Power-up: every source is 0 V at t = 0, so the operating point is all nodes at 0 V (the
@@ -34,9 +36,9 @@ cb1 b_p1 0 50f
 cb1b b_p1b 0 50f
 cb2 b_p2 0 50f
 cb2b b_p2b 0 50f
-xda1 vdd vss a_p1 a_b1 capdrv
+xda1 vdd vss a_p2b a_b1 capdrv
 xda2 vdd vss a_p2 a_b2 capdrv
-xdb1 vdd vss b_p1 b_b1 capdrv
+xdb1 vdd vss b_p2b b_b1 capdrv
 xdb2 vdd vss b_p2 b_b2 capdrv
 cba1 a_b1 0 4.4p
 cba2 a_b2 0 4.4p

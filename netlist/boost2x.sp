@@ -7,7 +7,7 @@
 * cross-coupled pair of sg13_hv_nmos joins vdd to each output with its gate on the other
 * output, so an output is clamped to vdd while the other one is boosted.
 *
-* Levels: high = vdd + k vdd - bleed, k = Cp / (Cp + Cout), Cout about 76 fF (60 fF load,
+* Levels: high = vdd + k vdd - bleed, k = Cp / (Cp + Cout), Cout about 85 fF (60 fF load,
 * device junctions and the opposite gate). In a dead time both outputs are at 2vdd, so both
 * charging devices conduct (gate 2vdd, a terminal at vdd) and bleed their outputs toward vdd
 * for 1-2 ns; the same devices refill the low output over the next phase. Bleed falls with
@@ -20,7 +20,7 @@
 * pair is ck2 to ck2b (a charging device's gate to source), 1.73 V at ff_hot while starting
 * from 0 V, about vdd + 0.05 V once running; cap top to bottom at most vdd.
 .subckt boost2x vdd vss in inb ck2 ck2b
-* buffers (sg13_lv, see only vdd): a small first stage keeps the load on p1b/p2b near 3 fF;
+* buffers (sg13_lv, see only vdd): a small first stage keeps the load on p1b/p2b at 1.5 um of gate;
 * the 3u/1.5u stage drives the bottom plate, whose top is free to move (the buffer sees about
 * Cout in series with Cp): at ss_cold ck2 moves from 1.1 to 1.85 vdd in 0.22 ns and reaches
 * mid-swing 0.30 ns after in (0.16 ns at ff_hot).

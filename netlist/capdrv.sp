@@ -12,7 +12,7 @@
 * (its drain junctions and a small shoot-through: its input moves in about 0.2 ns, the
 * output in about 1.2 ns, so both devices are seldom on together). ff_hot: 0.16 pC.
 .subckt capdrv vdd vss in out
-* stage 1: fan-out about 10 into the output stage; its input (about 6 fF) is what the
+* stage 1: fan-out about 12 into the output stage; its 3 um of gate is all that the
 * non-overlap output sees
 x1p m in vdd vdd sg13_lv_pmos w=2u l=0.13u
 x1n m in vss vss sg13_lv_nmos w=1u l=0.13u

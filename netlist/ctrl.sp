@@ -13,10 +13,11 @@ aadc [%vd(clk vss) %vd(pd vss) %vd(cmp vss)] [dclk dpd dcmp] ctrl_adc
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * the controller: one input vector [clk pd cmp], one output vector in the module's port order;
-* delay 1.5 ns stands for the cells' clock-to-output (and pd-to-output) delay
+* delay 3 ns stands for the cells' clock-to-output (and pd-to-output) delay: the limit that the
+* controller's flow will hold at the slow corner (second review, case 2)
 * (the analog side opens delivery 4 ns after the falling edge)
 actrl [dclk dpd dcmp] [dshot_a dshot_b dready dbyp] ctrl_vlog
-.model ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=1.5n
+.model ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=3n
 
 * outputs: 0 to vdd, 0.2 ns edges, as the cells' output stage would give into a small load
 adac [dshot_a dshot_b dready dbyp] [shot_a shot_b ready byp] ctrl_dac

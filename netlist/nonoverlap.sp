@@ -17,15 +17,18 @@
 * both transitions and on the complements. Long-channel inverters carry the delays because
 * their speed varies less over the corners than minimum-length ones (a chain of them, ss_hot
 * over ff_hot: about 1.5 against 2.2); the short stages in the loop are kept few and small.
-* Dead time at 50 % of vdd (benches/nonoverlap.sp): 1.09 ns ff_hot, 1.25 tt, 1.61 ss_cold,
-* 1.89 ss_hot; eight mismatch samples moved it by under 0.04 ns. The delay lines' L (1.065 um)
-* centres it between the limits: the spread over the corners (1.73x) leaves about 0.1 ns each side.
-* Window delay (clk falling to p1 falling): 4.21 ns ff_hot, 4.44 tt, 5.21 ss_cold, 6.51 ss_hot;
-* the window clock clkw itself rises about 0.2 ns before p1 falls. p2 falls 0.4-0.9 ns after
-* clk rises (ff_hot-ss_hot); ckc rises 1.0 ns (tt, ff_hot) to 1.6 ns (ss_hot) after clk.
+* Dead time at 50 % of vdd, over every transition of both slices with the rail's loads
+* (benches/nonoverlap.sp): 1.09-1.10 ns ff_hot, 1.24-1.26 tt, 1.59-1.62 ss_cold, 1.87-1.89
+* ss_hot; eight mismatch samples moved it by under 0.04 ns. The delay lines' L (1.065 um)
+* centres it between the limits: the spread over the corners (1.74x) leaves about 0.1 ns each side.
+* Window delay (clk falling to p1 falling): 4.39 ns ff_hot, 4.62 tt, 5.40 ss_cold, 6.77 ss_hot;
+* the window clock clkw itself rises 0.28 ns (ff_hot) to 0.63 ns (ss_hot) before p1 falls, so
+* it too is past 4 ns (4.11 ns at ff_hot). p2 falls 0.48 ns (ff_hot), 0.66 ns (tt) to 1.03 ns
+* (ss_hot) after clk rises; ckc rises 1.04 ns (ff_hot), 1.07 (tt) to 1.67 ns (ss_hot) after clk.
 * In power-down pd forces p1 = p2 = 0 on both slices (every switch released) and ven = 0.
 * Supply, tt: 3.7 uA while clocking with no shot (clock input, window delay, ckc into 20 fF);
-* about 0.2 pC a shot of one slice, plus 4 x 50 fF x vdd for the hv gates on its outputs.
+* 0.20 pC a shot of one slice with its outputs unloaded (0.44 pC with 50 fF on each of the
+* four). ff_hot: 5.6 uA, 0.25 pC. Static, no clock: 8 nA tt, 250 nA ff_hot.
 *
 * Helper cells carry the nov_ prefix so that they cannot clash with other blocks' cells.
 .subckt nov_inv a y vdd vss wn=0.5u wp=1u l=0.13u
@@ -66,9 +69,9 @@ xw2 wb w vdd vss nov_inv wn=0.5u wp=1u
 * NAND pair: x1 = NOT p1, x2 = NOT p2
 xn1 wb f2 pdb x1 vdd vss nov_nand3
 xn2 w  f1 pdb x2 vdd vss nov_nand3
-* output buffers: x -> y (p, weak) -> pb -> p; each output drives about 50 fF of hv gates plus
-* a capdrv (p) or a boost2x input (pb): 10-90 % edges 0.1 ns (tt) to 0.15 ns (ss_hot) with
-* those loads. pb leads p by one inverter; the feedback is taken from p, the later one.
+* output buffers: x -> y (p, weak) -> pb -> p; each output drives about 50 fF of hv gates; in
+* the rail p2 and p2b also drive a capdrv each and p1b, p2b a boost2x input: 10-90 % edges
+* 0.17 ns (tt) to 0.26 ns (ss_hot) with those loads. pb leads p by one inverter; the feedback is taken from p, the later one.
 xb11 x1 y1 vdd vss nov_inv wn=0.5u wp=1u
 xb12 y1 p1b vdd vss nov_inv wn=1.5u wp=3u
 xb13 p1b p1 vdd vss nov_inv wn=1.5u wp=3u
@@ -86,17 +89,18 @@ xd23 d22 f2 vdd vss nov_inv wn=0.5u wp=1u
 .ends nov_slice
 
 .subckt nonoverlap vdd vss clk pd shot_a shot_b ven ckc a_p1 a_p1b a_p2 a_p2b b_p1 b_p1b b_p2 b_p2b
-* clock input buffer: clkp = clk, buffered
-xc1 clk clkn vdd vss nov_inv wn=0.5u wp=1u
+* clock input buffer, gated by pd: clkp = clk AND NOT pd, so in power-down the clock stops
+* here (window delay, ckc and the comparator hold still; only leakage is drawn)
+xc1 clk pdb clkn vdd vss nov_nand2 wn=0.5u wp=1u
 xc2 clkn clkp vdd vss nov_inv wn=1u wp=2u
 * window delay: clkd = clk delayed (three long-channel inverters and a squaring inverter);
-* L = 1.8 um puts the window at 4.2 ns at ff_hot, the fast end
-xl1 clkp l1 vdd vss nov_inv wn=0.3u wp=0.6u l=1.8u
-xl2 l1 l2 vdd vss nov_inv wn=0.3u wp=0.6u l=1.8u
-xl3 l2 l3 vdd vss nov_inv wn=0.3u wp=0.6u l=1.8u
+* L = 1.85 um puts clkw's rise 4.1 ns after clk's fall at ff_hot, the fast end
+xl1 clkp l1 vdd vss nov_inv wn=0.3u wp=0.6u l=1.85u
+xl2 l1 l2 vdd vss nov_inv wn=0.3u wp=0.6u l=1.85u
+xl3 l2 l3 vdd vss nov_inv wn=0.3u wp=0.6u l=1.85u
 xl4 l3 clkd vdd vss nov_inv wn=0.5u wp=1u
 * ckc: tapped after the first delay stage (clk inverted, delayed), squared and buffered
-* (clk rising to ckc rising: 1.0 ns tt)
+* (clk rising to ckc rising: 1.07 ns tt)
 xk1 l1 k1 vdd vss nov_inv wn=0.5u wp=1u
 xk2 k1 k2 vdd vss nov_inv wn=0.5u wp=1u
 xk3 k2 ckc vdd vss nov_inv wn=1u wp=2u

@@ -38,3 +38,102 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
 - Cause: C1's bottom b1 followed p1, so it fell at p1's fall, a dead time before M1 turned on to
   refill n1; with n1 low after a shot, b1's fall pushed it below 0 V.
 - Fix: b1 is driven from NOT p2: it falls as M1 turns on and rises as M1 turns off.
+
+## Controller: reserved words
+- Symptom: Yosys' read_slang refused rtl/ctrl.sv; the testbench would not compile.
+- Cause: `strong` and `before` are SystemVerilog keywords.
+- Fix: the state flop is `strong_q`; the testbench name was changed.
+
+## Controller: strength state never cleared (second review, case 1)
+- Symptom: in the testbench's closed-loop plant (250 pF, 50 uA, 4.2 pC a slice at the fast
+  corner) with the plan's rule "cleared after four highs in a row", strong never cleared at fast
+  or typical (56 and 65 double shots) and the plant's ripple rose to 43.2 mV at fast.
+- Cause: a double shot moves less charge than four clocks of load, so four highs never come.
+- Fix: strong is cleared by two highs in a row (and the reservoir is 150 pF). At the slow corners
+  a double shot is less than two clocks of load, so two highs cannot come and strong stays set.
+
+## d_cosim ran with dead outputs
+- Symptom: the controller's outputs stayed at 0 with no error in a plain ngspice run.
+- Cause: the compiled model build/ctrl.vvp was missing; ngspice only warns.
+- Fix: the Makefile builds it before any bench; signoff stops on the missing file.
+
+## Comparator hysteresis and glitches
+- Symptom: over 20 mV of hysteresis; the held q glitched to about 0.45 V and read as a -15 mV
+  offset.
+- Cause: the SR latch's input capacitance depends on its state and loaded the StrongARM's
+  outputs; with a NOR latch the losing side's dip to vdd/2 reached q.
+- Fix: two inverters a side between the StrongARM and a NAND latch.
+
+## Comparator: lower-current topologies rejected
+- Symptom: a capacitive tail (2.5-3.5 uA) raised sigma to about 7 mV and decisions at ss_cold to
+  11 ns; clocked drain switches (1.2-3 uA) decided wrongly at 1 mV.
+- Cause: the input pair turned off before the latch resolved; the input gain was fixed near 2.
+- Fix: kept the resistive tail. The comparator draws 5.8 uA at tt against the 5 uA budget.
+
+## Divider mismatch and compensation
+- Symptom: sigma(fb) 3.9 mV with 0.5 um rhigh; with equal C_top and C_bottom a step on vout
+  landed 7 % short on fb; each "250 kohm" segment measured 274 kohm.
+- Cause: narrow rhigh matches poorly; fb carries 0.3 pF more than the bottom cap; the model's
+  width correction (xw = -0.04 um).
+- Fix: w = 2 um (sigma 0.85 mV), C_top = 2.3 pF, leg length recomputed.
+
+## Offset bench accuracy
+- Symptom: at reltol 1e-3 one sample's offset moved 0.44 mV and another stopped with "timestep
+  too small" at fb.
+- Fix: the offset deck sets reltol 1e-4 for itself (agrees with 1e-5 within 0.01 mV).
+
+## boost2x high level short
+- Symptom: a 25 um cap and a 2 um charging pair gave 187.9 % of vdd high at ff_hot (row: 190 %).
+- Cause: coupling ratio too low, and both charging devices bleed their outputs in the dead time,
+  when both outputs are at 2vdd.
+- Fix: 32 um square caps and 0.6 um charging devices: 193.5 % at ff_hot.
+
+## Dead time spread over the corners
+- Symptom: 1.88 ns at ff_hot but 2.99 ns at ss_hot.
+- Cause: minimum-length gates vary 2.2x across the corners.
+- Fix: long-channel delay lines (about 1.5x spread); dead time now 1.09-1.89 ns.
+
+## Operating point fell back to a transient one
+- Symptom: with the supply up, ngspice found no operating point for boost2x alone, nor for
+  nonoverlap with capdrv at ss_cold, and went on from a transient one.
+- Fix: those benches start with every source at 0 V; the rail benches use uic.
+
+## Window opened just before 4 ns
+- Symptom: at ff_hot the window clock rose 3.92 ns after clk fell.
+- Fix: window delay chain L from 1.8 to 1.85 um (4.11 ns at ff_hot).
+
+## Regulation bench: reference filter and pre-charge
+- Symptom: the first regulation run at tt gave a mean of 1.888 V: no shot for 40 clocks after
+  the pre-charge; the first rail run never left 1.24 V for the band in time.
+- Cause: every node started at 0 V, so the reference filter (0.5 Mohm, 4 pF) was still rising
+  for microseconds and the comparator saw the output as high. An .ic on vref_f did nothing:
+  the capacitor's plate sits behind cap_cmim's internal series resistor.
+- Fix: the benches hold vref_f to the reference through a switch until pd falls (the reference
+  is up long before enable). Mean at tt, 50 uA: 2.003 V.
+
+## Simulation time
+- Symptom: the bootsw bench took 250 s for 2 us; a regulation run over 8 minutes.
+- Cause: tstep of 0.1 ns capped every step at 0.1 ns, and reltol 1e-4 added points.
+- Fix: tstep 0.5 ns and reltol 1e-3 with gear (the offset deck keeps 1e-4): 46 s for the bootsw
+  bench. A regulation run still takes 8-9 minutes (pending: runtime).
+
+## Delay-line node kicked past the rails
+- Symptom: rail bench at tt: 1.66 V between drain and source of a thin-oxide device in
+  nonoverlap's feedback delay line (project row: 1.45 V).
+- Cause: the phase outputs' 0.1 ns edges couple through the long-channel gate's gate-drain
+  capacitance into the lightly loaded output node.
+- Fix: not yet; two attempts are recorded in signoff/pending (lv_overstress).
+
+## First shot pulls n1 below the substrate
+- Symptom: rail bench at tt: -0.389 V on n1 (slice b) at the first shot after enable.
+- Cause: a slice that has never toggled has its 2vdd clocks near vdd, so M1's bootstrap is
+  weak on the first shot and b1's fall outruns M1's refill of n1.
+- Fix: not yet (signoff/pending: well_forward_bias).
+
+## Timestep too small at ss_hot and ff_hot
+- Symptom: in a whole `signoff run`, the regulation runs at ss_hot and ff_hot (50 uA) stopped
+  with "Timestep too small ... cause unrecorded" at 8.8 us and 8.0 us.
+- Cause: nodes that float for microseconds between shots (bootstrap plates, switch gates, the
+  cap models' inner nodes) leave the matrix nearly singular at an edge.
+- Fix: the project's ngspice options add rshunt = 1e12 (1 pA at 1 V on every node). The ff_hot
+  run then finished with 1.998 V and 38.4 %, as it did with reltol 5e-4 instead.

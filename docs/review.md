@@ -22,5 +22,5 @@ corner.
 | R10 | open-loop benches pass 3.3 V at ff | the bootsw bench holds vout at 2.0 V; vi and model benches not built yet | met for bootsw; vi and model not built yet |
 | R11 | run time | .ci/run prints its run time | missed: a regulation run takes 8-9 minutes at one corner against 3 (see README) |
 | S1 | strong never clears at 50 uA: ripple 62-73 mV at tt and ff_hot | reservoir 150 pF (Ctot about 250 pF); strong cleared by two highs in a row, not four (the plant case shows four never clear at fast or typical); ripple row from a pre-charged output after the start-up hold | see README table (ripple row) |
-| S2 | delivery may open before the controller's outputs settle | nonoverlap opens delivery 4 ns or more after clk falls; d_cosim's outputs carry 1.5 ns; nonoverlap bench prints the window delay. The clock-to-shot limit of 3 ns in an OpenROAD flow is not built yet (no flow yet) | window part: see README; flow constraint not built yet (pending) |
+| S2 | delivery may open before the controller's outputs settle | nonoverlap opens delivery 4 ns or more after clk falls; d_cosim's outputs carry 3 ns, the clock-to-shot limit the flow will hold; nonoverlap bench prints the window delay. The clock-to-shot limit of 3 ns in an OpenROAD flow is not built yet (no flow yet) | window part: see README; flow constraint not built yet (pending) |
 | S3 | no wait for the bypass before the first shot | controller holds shots for 16 clocks after enable with byp = 1; outstage brings vout within 0.1 V of vdd in that time (row bypass_gap, every corner, 50 uA); row well_forward_bias (no well below -0.3 V) | see README table |
