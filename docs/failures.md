@@ -135,5 +135,10 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
   with "Timestep too small ... cause unrecorded" at 8.8 us and 8.0 us.
 - Cause: nodes that float for microseconds between shots (bootstrap plates, switch gates, the
   cap models' inner nodes) leave the matrix nearly singular at an edge.
-- Fix: the project's ngspice options add rshunt = 1e12 (1 pA at 1 V on every node). The ff_hot
-  run then finished with 1.998 V and 38.4 %, as it did with reltol 5e-4 instead.
+- Fix, first try: rshunt = 1e12 (1 pA at 1 V on every node). The ff_hot run then finished with
+  1.998 V and 38.4 %, but the next whole run (CI on a clean clone) stopped the same way at
+  ss_hot 5 uA (3.03 us), ff_hot 50 uA (5.93 us) and the rail at ss_cold (15.8 us).
+- Fix, second try: reltol 5e-4 with rshunt and itl4 = 100. Rerun of the ss_hot 5 uA deck by
+  hand: reltol 1e-3 with rshunt stopped at 3.03 us, with itl4 = 100 added too; reltol 5e-4 ran
+  through (1.7x the time), as did reltol 1e-3 with itl4 = 100 and no rshunt (1.3x). Taken:
+  reltol 5e-4, rshunt 1e12, itl4 100, which cost the regulation runs about 1.7x in time.
