@@ -34,7 +34,81 @@ sample and slice b with it while its strength state is set.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one whole run, `bash .ci/run` (which calls `make test`, that is
+`signoff run signoff/dogpump.toml`) on a clean clone of commit b4387a2, 8 cores, 18 min 36 s.
+Every row ran on the **schematic** core: the core is not drawn yet, so the specification's
+"extracted core" rows (vout_mean, ripple, efficiency, efficiency_typ) are judged on the
+schematic, as its table allows until the core is drawn. The controller runs as RTL through
+d_cosim, so its cells are not yet counted in efficiency and supply current.
+
+That run's verdict was **SIGNOFF FAIL**: besides the rows on the pending list, ngspice stopped
+with "timestep too small" in four of the 30 transistor runs (reg at ff_hot 50 uA and ss_hot 5 uA,
+rail at ss_cold), so those rows had no value there. The next commit (254c71f) changes only the
+simulator tolerances for this (reltol 5e-4, itl4 100; see docs/failures.md); its whole run had
+not finished when this table was written, so the cells marked "stopped" and the rows with no
+value below are still open. In separate single-bench runs on the first cut
+(`signoff sim signoff/dogpump.toml BENCH --corner C`), reg at ff_hot 50 uA gave 1.999 V and
+38.2 %, and the rail at ss_cold gave a start-up of 4.41 us, overstress 2.60 V, bypass gap 19.5 mV.
+
+Rows as signoff judged them in that run (a "-" is a corner the row does not name, or a row with
+a stopped run at some corner, which signoff then leaves without a value):
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| vout_mean | 1.92 to 2.08 V | - | - | - | - | not built yet (pending) |
+| cmp_offset | -12 to 12 mV | -8.867 / 7.718 (mean -3/+3 sigma, 50 samples) | - | - | - | met |
+| ripple | at most 60 mV | 37.43 | 37.73 | 33.87 | 39.28 | met |
+| efficiency | at least 35 % | - | - | - | - | not built yet (pending) |
+| efficiency_typ | at least 45 % | 44.34 (missed) | - | - | - | stretch: missed (pending) |
+| startup | at most 10 us | - | - | - | - | not built yet (pending) |
+| overstress | at most 3.3 V | - | - | - | - | not built yet (pending) |
+| supply_current | at most 360 uA | 188 | - | - | - | met |
+| model_openloop | -5 to 5 % | - | - | - | - | not built yet (pending) |
+| model_mean | 1.92 to 2.08 V | - | - | - | - | not built yet (pending) |
+| r2_m1_gate_drive | at least 0.97 V | 1.187 | 1.062 | 1.065 | 1.31 | met |
+| r2_m2_gate_drive | at least 0.97 V | 1.145 | 1.031 | 1.012 | 1.236 | met |
+| r2_m3_gate_drive | at least 0.97 V | 1.109 | 0.9944 | 0.9863 | 1.224 | met |
+| r4_ck2_low | at least 95 % | 98.83 | 99.06 | 98.68 | 98.55 | met |
+| r4_ck2_high | at least 190 % | 193.7 | 194 | 193.8 | 193.4 | met |
+| r4_ck2b_low | at least 95 % | 98.83 | 99.06 | 98.68 | 98.55 | met |
+| r4_ck2b_high | at least 190 % | 193.7 | 194 | 193.8 | 193.4 | met |
+| dead_time | 1 to 2 ns | 1.242 | 1.617 | 1.894 | 1.087 | met |
+| window_delay | at least 4 ns | 4.626 | 5.406 | 6.782 | 4.397 | met |
+| pd_state | at most 50 mV | 0.0005785 | 0.0006269 | 0.0007221 | 0.005242 | met |
+| lv_overstress | at most 1.45 V | - | - | - | - | not built yet (pending) |
+| well_forward_bias | at least -0.3 V | - | - | - | - | not built yet (pending) |
+| bypass_gap | at most 100 mV | - | - | - | - | not built yet (pending) |
+| logic_failures | at most 0 cases | 0 | 0 | 0 | 0 | met |
+
+Figures of each transistor run of the same CI run (from the run folders' logs):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| reg vout_mean_v, 50u | 2 | 2 | 1.998 | stopped (timestep too small) |
+| reg eff_pct, 50u | 44.34 | 49.15 | 47.56 | stopped (timestep too small) |
+| reg idd_ua, 50u | 188 | 188.4 | 194.5 | stopped (timestep too small) |
+| reg q_shot_pc, 50u | 2.809 | 1.984 | 1.908 | stopped (timestep too small) |
+| reg idd_skip_ua, 50u | 9.765 | 8.203 | 9.138 | stopped (timestep too small) |
+| reg vout_mean_v, 5u | 2.006 | 2.006 | stopped (timestep too small) | 2.006 |
+| reg eff_pct, 5u | 27.72 | 34.7 | stopped (timestep too small) | 21.46 |
+| reg idd_ua, 5u | 30.15 | 26.77 | stopped (timestep too small) | 35.41 |
+| reg q_shot_pc, 5u | 2.381 | 1.852 | stopped (timestep too small) | 2.941 |
+| reg idd_skip_ua, 5u | 9.144 | 7.51 | stopped (timestep too small) | 12.76 |
+| rail t_settle_us | 2.857 | stopped (timestep too small) | 4.51 | 2.156 |
+| rail vmax_v | 2.846 | stopped (timestep too small) | 2.597 | 3.105 |
+| rail lv_vmax_v | 1.625 | stopped (timestep too small) | 1.451 | 1.809 |
+| rail well_min_v | -0.3886 | stopped (timestep too small) | -0.2389 | -0.2646 |
+| rail byp_gap_mv | 4.968 | stopped (timestep too small) | 14.58 | 2.92 |
+| rail idd_pd_ua | 0.2265 | stopped (timestep too small) | 0.3233 | 0.7788 |
+
+Status "pending" rows stand in signoff/pending with their reasons, best figures and attempts.
+Design targets still open beside the rows: comparator current 5.8 uA against a 5 uA budget and
+its kickback 23 mV peak to peak (common-mode within 0.3 mV) against 6 mV; overstress 3.105 V at
+ff_hot against the 3.1 V budget (the row is 3.3 V).
+
+![rail at tt: start-up, load steps, power-down](docs/rail_typ.png)
+
+The plot is benches/plot_rail.py on that run's rail bench at tt (`make typ` redraws it).
 
 ## Set-up and use
 
