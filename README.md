@@ -44,9 +44,11 @@ d_cosim, so its cells are not yet counted in efficiency and supply current.
 That run's verdict was **SIGNOFF FAIL**: besides the rows on the pending list, ngspice stopped
 with "timestep too small" in four of the 30 transistor runs (reg at ff_hot 50 uA and ss_hot 5 uA,
 rail at ss_cold), so those rows had no value there. The next commit (254c71f) changes only the
-simulator tolerances for this (reltol 5e-4, itl4 100; see docs/failures.md); its whole run had
-not finished when this table was written, so the cells marked "stopped" and the rows with no
-value below are still open. In separate single-bench runs on the first cut
+simulator tolerances for this (reltol 5e-4, itl4 100; see docs/failures.md); its whole run
+(`bash .ci/run` on a clean clone of 254c71f, 22 min 59 s on 8 cores) ended **SIGNOFF OPEN**,
+exit 0, with no stopped run: everything that failed there is on the pending list (lv_overstress
+1.811 V at ff_hot, well_forward_bias -0.389 V at tt, the two model rows). The per-corner figures
+below are still those of the b4387a2 run. In separate single-bench runs on the first cut
 (`signoff sim signoff/dogpump.toml BENCH --corner C`), reg at ff_hot 50 uA gave 1.999 V and
 38.2 %, and the rail at ss_cold gave a start-up of 4.41 us, overstress 2.60 V, bypass gap 19.5 mV.
 
