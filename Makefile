@@ -1,7 +1,7 @@
 # dogpump: make targets (see README.md)
 #   make typ      the whole rail at typical: start-up from 0 V, load steps 5/50 uA, power-down
 #   make corners  every bench at each corner, with the comparator's 50-sample mismatch run
-#   make test     what CI runs: the whole signoff run, then the pending list
+#   make test     what CI runs: the measurement tests, the whole signoff run, the pending list
 #   make core     draw the core and run signoff run   (not built yet)
 #   make vi       open-loop output against load        (not built yet)
 #   make model    fit the model against the transistors (not built yet)
@@ -11,7 +11,7 @@ BENCHES := reg ripple rail bootsw boost2x nonoverlap
 CORNERS := tt ss_cold ss_hot ff_hot
 PYTHON  ?= python3
 
-.PHONY: typ corners test core vi model tools deps clean
+.PHONY: typ corners test measure-tests core vi model tools deps clean
 
 tools:
 	@test -n "$$PDK_ROOT" || { echo "dogpump: PDK_ROOT is not set (the IHP SG13G2 kit lives under it)"; exit 1; }
@@ -31,14 +31,18 @@ deps:
 
 typ: tools deps build/ctrl.vvp
 	signoff sim $(CONFIG) rail --corner tt
-	$(PYTHON) benches/plot_rail.py build/signoff/dogpump.sim.rail/spec/rail/tt docs/rail_typ.png
+	$(PYTHON) benches/plot_rail.py build/signoff/dogpump.sim.rail/spec/rail/tt doc/rail_typ.png
 
 corners: tools build/ctrl.vvp
 	@set -e; for b in $(BENCHES); do for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$b --corner $$c; done; done
 	signoff sim $(CONFIG) offset --corner tt --samples 50
 
-test: tools deps build/ctrl.vvp
+# the project's own measurement scripts against synthetic raw files
+measure-tests: deps
+	$(PYTHON) -m unittest tests/test_measure.py
+
+test: tools deps build/ctrl.vvp measure-tests
 	@rc=0; signoff run $(CONFIG) || rc=$$?; \
 	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$rc
 

@@ -19,7 +19,7 @@ import rawfile  # noqa: E402
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 TWO = {"cap_cmim": 2}
 RES = {"rhigh", "rppd", "rsil"}
-T_PD_FALL, T_STEP1, T_STEP2, T_PD_RISE, T_END = 0.2e-6, 10.2e-6, 14.2e-6, 18.2e-6, 21.2e-6
+T_PD_FALL, T_STEP1, T_STEP2, T_PD_RISE, T_END = 0.2e-6, 10.2e-6, 12.2e-6, 14.2e-6, 16.7e-6
 TCLK = 50e-9
 
 
@@ -73,7 +73,8 @@ def parse(lines):
 def flatten(subckts, lines, path, nodemap, devices):
     for s in lines:
         if not s.startswith("x"):
-            if s[0] in "mcrd" and path:
+            # plain C and R inside a block are wire loads or extracted parasitics, not devices
+            if s[0] in "md" and path:
                 raise SystemExit(f"rail_post: element {s.split()[0]} in {path} is not a kit device")
             continue
         tok = [t for t in s.split() if "=" not in t]

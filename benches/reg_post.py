@@ -1,10 +1,7 @@
-"""reg bench, after ngspice: the charge a shot and the idle (skip-only) supply current.
+"""reg bench, after ngspice: shots, the load charge a shot and the skip-only supply current.
 
-Reads reg.raw from the run folder ($SIGNOFF_DIR) and the run deck's parameters. A shot is one
-delivery phase (xdut.a_p2 or xdut.b_p2 high) of one slice. Prints:
-  shots        delivery phases of both slices in the 200 measured clocks
-  q_shot_pc    load charge over the window divided by shots (pC a shot)
-  idd_skip_ua  mean supply current over the measured clocks in which no slice fired
+A shot is one delivery phase (xdut.a_p2 or xdut.b_p2 high) of one slice. The skip-only current
+is the supply charge (the deck's integrator qdd, 1 nF) over the clocks in which no slice fired.
 """
 import os
 import re
@@ -37,7 +34,7 @@ def main():
     t0, t1 = t_rel + 40 * tclk, t_rel + 240 * tclk
     v = rawfile.read(os.path.join(run, "reg.raw"))
     t = v["time"]
-    idd = -v["i(vdd)"]
+    qdd = v["v(qdd)"] * 1e-9
     shots = 0
     skip_q, skip_t = 0.0, 0.0
     for k in range(200):
@@ -49,8 +46,8 @@ def main():
                 fired += 1
         shots += fired
         if fired == 0:
-            skip_q += np.trapezoid(idd[sel], t[sel])
-            skip_t += t[sel][-1] - t[sel][0]
+            skip_q += np.interp(b, t, qdd) - np.interp(a, t, qdd)
+            skip_t += tclk
     print(f"shots = {shots}")
     if shots:
         print(f"q_shot_pc = {iload * (t1 - t0) / shots * 1e12:.4g}")

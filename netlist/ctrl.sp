@@ -8,9 +8,12 @@
 
 .subckt ctrl vdd vss clk pd cmp shot_a shot_b ready byp
 
-* inputs: threshold at vdd/2 above vss; 10 ps so that the bridges add no delay of note
+* inputs: threshold at vdd/2 above vss, 0.1 ns for the cells' input stage
+* With 10 ps, three rail and regulation runs stopped with "timestep too small" 1-2 ns after
+* a rising clock edge, as the comparator decided; the same drive replayed without XSPICE ran
+* through, and with 0.1 ns every run did.
 aadc [%vd(clk vss) %vd(pd vss) %vd(cmp vss)] [dclk dpd dcmp] ctrl_adc
-.model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 
 * the controller: one input vector [clk pd cmp], one output vector in the module's port order;
 * delay 3 ns stands for the cells' clock-to-output (and pd-to-output) delay: the limit that the

@@ -19,6 +19,10 @@ Xcore vdd vss ven vout a_p1b a_p2b a_b1 a_b2 b_p1b b_p2b b_b1 b_b2 pumpcore
 Xdiv vout fb pd vss divider
 Xref vref vref_f vss refrc
 Xcmp vdd vss ckc vref_f fb cmp cmpb strongarm
+* wire loads on the comparator outputs: the controller's input and its route, about 5 fF
+* (a flop's D pin 2 fF, 30 um of Metal2 3 fF); the offset bench loads both outputs alike
+Cwcmp cmp vss 5f
+Cwcmpb cmpb vss 5f
 * reservoir and start-up bypass
 Xout vdd vss vout byp outstage
 .ends dogpump

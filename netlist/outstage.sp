@@ -10,7 +10,7 @@
 * when on. With its gate at 0 it blocks both ways whatever vout is (0 in power-down, 2.0 V in
 * regulation), and it has no well to switch. (A PMOS bypass with an n-well following
 * max(vdd, vout) stalled the start-up: while vout crossed vdd neither well-switch device was
-* on, the n-well sagged to 0.7 V and the PMOS joined vout back to vdd; see docs/failures.md.)
+* on, the n-well sagged to 0.7 V and the PMOS joined vout back to vdd; see doc/failures.md.)
 * Ports: vdd vss vout en (en: 0/vdd, high = bypass on; rises with the start-up hold)
 .subckt outstage vdd vss vout en
 * Reservoir, MOS part: hv NMOS gate on vout (thick oxide: 2.1 V is within its rating),

@@ -1,0 +1,263 @@
+"""Tests of the project's own measurements: benches/rawfile.py, rail_post.py and reg_post.py.
+
+Each test writes a synthetic raw file with a known answer into a temporary run folder and runs
+the script there as signoff does (SIGNOFF_DIR, from the project's root).
+"""
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import rawfile  # noqa: E402
+
+
+def write_raw(path, vectors, binary=True, drop_bytes=0):
+    """An ngspice transient raw file of the named real vectors (time first)."""
+    names = list(vectors)
+    data = np.column_stack([np.asarray(vectors[n], dtype=float) for n in names])
+    head = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {data.shape[0]}", "Variables:"]
+    for k, n in enumerate(names):
+        head.append(f"\t{k}\t{n}\t{'time' if n == 'time' else 'voltage'}")
+    with open(path, "wb") as f:
+        if binary:
+            f.write(("\n".join(head) + "\nBinary:\n").encode())
+            raw = data.astype("<f8").tobytes()
+            f.write(raw[:len(raw) - drop_bytes])
+        else:
+            f.write(("\n".join(head) + "\nValues:\n").encode())
+            for i, row in enumerate(data):
+                f.write(f" {i}\t{row[0]:.15e}\n".encode())
+                for x in row[1:]:
+                    f.write(f"\t{x:.15e}\n".encode())
+
+
+def run_post(script, folder):
+    env = dict(os.environ, SIGNOFF_DIR=folder)
+    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", script)], cwd=ROOT,
+                         env=env, capture_output=True, text=True)
+    figures = {}
+    for line in out.stdout.splitlines():
+        name, eq, value = line.partition(" = ")
+        if eq:
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                pass
+    return out.returncode, figures, out.stdout + out.stderr
+
+
+class RawFile(unittest.TestCase):
+    def setUp(self):
+        self.dir = tempfile.mkdtemp()
+        self.t = np.linspace(0, 1e-6, 11)
+        self.vectors = {"time": self.t, "v(a)": np.sin(self.t * 1e6), "i(vdd)": -self.t}
+
+    def test_binary_and_ascii_read_back(self):
+        for binary in (True, False):
+            path = os.path.join(self.dir, f"x{binary}.raw")
+            write_raw(path, self.vectors, binary=binary)
+            v = rawfile.read(path)
+            for name, x in self.vectors.items():
+                np.testing.assert_allclose(v[name], x, rtol=1e-12, atol=1e-300)
+
+    def test_node_names_and_ground(self):
+        path = os.path.join(self.dir, "x.raw")
+        write_raw(path, self.vectors)
+        v = rawfile.read(path)
+        np.testing.assert_array_equal(rawfile.node(v, "A"), self.vectors["v(a)"])
+        np.testing.assert_array_equal(rawfile.node(v, "0"), np.zeros(11))
+        with self.assertRaises(KeyError):
+            rawfile.node(v, "b")
+
+    def test_missing_truncated_garbled(self):
+        with self.assertRaises(OSError):
+            rawfile.read(os.path.join(self.dir, "none.raw"))
+        path = os.path.join(self.dir, "short.raw")
+        write_raw(path, self.vectors, drop_bytes=8)
+        with self.assertRaises(ValueError):
+            rawfile.read(path)
+        path = os.path.join(self.dir, "garbled.raw")
+        with open(path, "wb") as f:
+            f.write(b"Title: x\nNo. Variables: 2\nthis is not a raw file\n")
+        with self.assertRaises(ValueError):
+            rawfile.read(path)
+
+
+RAIL_DECK = """rail test deck
+.subckt blk vdd vss in out w
+xm1 out in vss w sg13_hv_nmos w=1u l=0.45u
+xm2 out in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xc1 out vss cap_cmim w=5u l=5u
+cw1 out vss 2f
+rw1 in inw 10
+.ends blk
+.subckt top vdd vss clk vref pd vout ready
+x1 vdd vss n1 n2 w1 blk
+x2 vdd vss n2 vout w2 blk
+.ends top
+Xdut vdd 0 clk vref pd vout ready top
+.end
+"""
+
+
+class RailPost(unittest.TestCase):
+    T_END = 16.7e-6
+
+    def folder(self, nodes, t_end=None, deck=RAIL_DECK):
+        d = tempfile.mkdtemp()
+        with open(os.path.join(d, "run.sp"), "w") as f:
+            f.write(deck)
+        t = np.linspace(0, t_end or self.T_END, 16701)
+        vec = {"time": t, "v(vdd)": np.full_like(t, 1.2), "i(vdd)": np.full_like(t, -1e-7)}
+        for name in ("xdut.n1", "xdut.n2", "vout", "xdut.w1", "xdut.w2", "xdut.x1.inw",
+                     "xdut.x2.inw"):
+            vec[f"v({name})"] = np.zeros_like(t)
+        for name, wave in nodes.items():
+            vec[f"v({name})"] = wave(t) if callable(wave) else np.full_like(t, wave)
+        write_raw(os.path.join(d, "rail.raw"), vec)
+        return d
+
+    @staticmethod
+    def settle(t):
+        # vout rises to 2.0 V, 3.0 us after enable at 0.2 us; 0 V in power-down
+        v = np.where(t < 3.2e-6, 2.0 * (t - 0.2e-6) / 3e-6, 2.0)
+        return np.where((t > 14.2e-6) | (t < 0.2e-6), 0.0, v)
+
+    def test_planted_pair_well_and_settle(self):
+        # x2's isolated well at 3.5 V for one sample: its source (vss) to bulk is the pair
+        def w2(t):
+            return np.where(np.abs(t - 5e-6) < 1e-9, 3.5, 0.0)
+
+        def w1(t):
+            return np.where(np.abs(t - 7e-6) < 1e-9, -0.42, 0.0)
+        rc, fig, text = run_post("rail_post.py", self.folder({"vout": self.settle,
+                                                               "xdut.n2": 1.0,
+                                                               "xdut.w1": w1,
+                                                               "xdut.w2": w2}))
+        self.assertEqual(rc, 0, text)
+        self.assertAlmostEqual(fig["vmax_v"], 3.5, places=3)
+        self.assertIn("worst pair, any device: xdut.x2.xm1 (sg13_hv_nmos) s-b at 5.000 us", text)
+        self.assertAlmostEqual(fig["well_min_v"], -0.42, places=3)
+        self.assertIn("well xdut.w1", text)
+        # thin oxide: the pmos wells at vdd over the substrate
+        self.assertAlmostEqual(fig["lv_vmax_v"], 1.2, places=3)
+        # 1.92 V is reached 2.88 us after enable; 0.6 V as the hold ends at 1.1 us
+        self.assertAlmostEqual(fig["t_settle_us"], 2.88, delta=0.002)
+        self.assertAlmostEqual(fig["byp_gap_mv"], 600, delta=1)
+        self.assertAlmostEqual(fig["idd_pd_ua"], 0.1, places=4)
+
+    def test_worst_pair_in_both_orders(self):
+        for first, second in ((3.4, 3.6), (3.6, 3.4)):
+            rc, fig, text = run_post("rail_post.py", self.folder({"vout": self.settle,
+                                                                   "xdut.w1": first,
+                                                                   "xdut.w2": second}))
+            self.assertEqual(rc, 0, text)
+            self.assertAlmostEqual(fig["vmax_v"], 3.6, places=3)
+            worst = "xdut.x1.xm1" if first > second else "xdut.x2.xm1"
+            line = next(s for s in text.splitlines() if s.startswith("worst pair, any device"))
+            self.assertIn(worst, line)
+
+    def test_lowest_well_in_both_orders(self):
+        for a, b in ((-0.2, -0.5), (-0.5, -0.2)):
+            rc, fig, text = run_post("rail_post.py", self.folder({"vout": self.settle,
+                                                                   "xdut.w1": a,
+                                                                   "xdut.w2": b}))
+            self.assertEqual(rc, 0, text)
+            self.assertAlmostEqual(fig["well_min_v"], -0.5, places=3)
+            self.assertIn("well xdut.w1" if a < b else "well xdut.w2", text)
+
+    def test_no_settle(self):
+        rc, fig, text = run_post("rail_post.py", self.folder({"vout": 1.5}))
+        self.assertEqual(rc, 0, text)
+        self.assertGreater(fig["t_settle_us"], 10)
+
+    def test_unknown_device_and_plain_mos_fail(self):
+        deck = RAIL_DECK.replace("cw1 out vss 2f", "m9 out in vss vss nch")
+        rc, _, text = run_post("rail_post.py", self.folder({}, deck=deck))
+        self.assertNotEqual(rc, 0, text)
+        deck = RAIL_DECK.replace("sg13_lv_pmos", "nokit_pmos")
+        rc, _, text = run_post("rail_post.py", self.folder({}, deck=deck))
+        self.assertNotEqual(rc, 0, text)
+
+    def test_missing_truncated_and_short_raw_fail(self):
+        d = self.folder({"vout": self.settle})
+        os.remove(os.path.join(d, "rail.raw"))
+        self.assertNotEqual(run_post("rail_post.py", d)[0], 0)
+        d = self.folder({"vout": self.settle})
+        path = os.path.join(d, "rail.raw")
+        with open(path, "r+b") as f:
+            f.truncate(os.path.getsize(path) - 100)
+        self.assertNotEqual(run_post("rail_post.py", d)[0], 0)
+        # a transient that stopped early
+        d = self.folder({"vout": self.settle}, t_end=9e-6)
+        self.assertNotEqual(run_post("rail_post.py", d)[0], 0)
+
+
+REG_DECK = """reg test deck
+.param vdd=1.2
+.param iload=50u
+.end
+"""
+
+
+class RegPost(unittest.TestCase):
+    TCLK, T0 = 50e-9, 3.1e-6
+
+    def folder(self, shots_a, shots_b, skip_ua=10.0, shot_pc=12.0, deck=REG_DECK):
+        """Shots in the named clocks of the window; supply charge skip_ua in every clock and
+        shot_pc more in each clock with a shot."""
+        d = tempfile.mkdtemp()
+        with open(os.path.join(d, "run.sp"), "w") as f:
+            f.write(deck)
+        t = np.arange(0, self.T0 + 200 * self.TCLK + 1e-15, 0.25e-9)
+        k = np.floor((t - self.T0) / self.TCLK).astype(int)
+        phase = (t - self.T0) - k * self.TCLK
+        window = (k >= 0) & (k < 200) & (phase > 5e-9) & (phase < 25e-9)
+        a = window & np.isin(k, shots_a)
+        b = window & np.isin(k, shots_b)
+        # charge: skip current always, plus each shot's charge spread over its delivery
+        rate = skip_ua * 1e-6 + (a.astype(float) + b) * shot_pc * 1e-12 / 20e-9
+        q = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(t))])
+        vec = {"time": t, "v(vout)": np.full_like(t, 2.0), "v(qdd)": q / 1e-9,
+               "v(xdut.a_p2)": 1.2 * a, "v(xdut.b_p2)": 1.2 * b, "v(clk)": np.zeros_like(t)}
+        write_raw(os.path.join(d, "reg.raw"), vec)
+        return d
+
+    def test_known_shots_and_skip_current(self):
+        shots_a = list(range(0, 200, 2))
+        shots_b = list(range(0, 200, 4))
+        rc, fig, text = run_post("reg_post.py", self.folder(shots_a, shots_b, skip_ua=9.0))
+        self.assertEqual(rc, 0, text)
+        self.assertEqual(fig["shots"], 150)
+        # 50 uA over 200 clocks, 150 shots
+        self.assertAlmostEqual(fig["q_shot_pc"], 50e-6 * 10e-6 / 150 * 1e12, places=3)
+        self.assertAlmostEqual(fig["idd_skip_ua"], 9.0, delta=0.05)
+
+    def test_skip_current_scale_and_sign(self):
+        for skip in (4.0, 8.0):
+            rc, fig, text = run_post("reg_post.py", self.folder([1, 2, 3], [], skip_ua=skip))
+            self.assertEqual(rc, 0, text)
+            self.assertAlmostEqual(fig["idd_skip_ua"], skip, delta=0.05)
+
+    def test_every_clock_fired(self):
+        rc, fig, text = run_post("reg_post.py", self.folder(list(range(200)), []))
+        self.assertEqual(rc, 0, text)
+        self.assertEqual(fig["shots"], 200)
+        self.assertNotIn("idd_skip_ua", fig)
+
+    def test_missing_raw_and_parameter_fail(self):
+        d = self.folder([1], [])
+        os.remove(os.path.join(d, "reg.raw"))
+        self.assertNotEqual(run_post("reg_post.py", d)[0], 0)
+        d = self.folder([1], [], deck=REG_DECK.replace(".param iload=50u\n", ""))
+        self.assertNotEqual(run_post("reg_post.py", d)[0], 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -115,7 +115,7 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
 - Symptom: the bootsw bench took 250 s for 2 us; a regulation run over 8 minutes.
 - Cause: tstep of 0.1 ns capped every step at 0.1 ns, and reltol 1e-4 added points.
 - Fix: tstep 0.5 ns and reltol 1e-3 with gear (the offset deck keeps 1e-4): 46 s for the bootsw
-  bench. A regulation run still takes 8-9 minutes (pending: runtime).
+  bench. A regulation run still took 8-9 minutes (see "XSPICE devices tighten the whole circuit").
 
 ## Delay-line node kicked past the rails
 - Symptom: rail bench at tt: 1.66 V between drain and source of a thin-oxide device in
@@ -142,3 +142,50 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
   hand: reltol 1e-3 with rshunt stopped at 3.03 us, with itl4 = 100 added too; reltol 5e-4 ran
   through (1.7x the time), as did reltol 1e-3 with itl4 = 100 and no rshunt (1.3x). Taken:
   reltol 5e-4, rshunt 1e12, itl4 100, which cost the regulation runs about 1.7x in time.
+
+## XSPICE devices tighten the whole circuit
+- Symptom: a regulation run at tt and 50 uA took 585 s at reltol 5e-4 (`signoff sim
+  signoff/dogpump.toml reg --corner tt --at iload=50u` on 254c71f); every rail run printed
+  "Reducing trtol to 1 for xspice 'A' devices".
+- Cause: the controller's d_cosim device and its bridges make ngspice cut trtol from 7 to 1 for
+  every device, so the step is set by a truncation error seven times tighter than the default.
+  A profile of that run spends 85 % of its time in the PSP model's evaluation, so the time
+  follows the number of time points and Newton iterations.
+- Fix: `set xtrtol=7` in the simulator's start-up file restores the default trtol, and reltol
+  goes back to 1e-3 (see "Timestep too small at the comparator's decision" for what that
+  brought back). The same deck by hand: 236 s. KLU instead of Sparse 1.3 changed
+  nothing, since the matrix takes under 6 % of the time. Trapezoidal integration stopped with
+  "timestep too small" at 2.1 us; abstol 1e-10 with vntol 1e-5 at 1.7 us. chgtol 1e-13 ran in
+  169 s but moved the mean 7 mV off the reference, so it was not taken.
+
+## Supply current read low by its own sampling
+- Symptom: with a 2 ns step limit instead of 0.5 ns, the regulation bench at tt gave 184.9 uA
+  instead of 190.2 uA for the same 180 shots and an efficiency 1.3 points higher.
+- Cause: the supply current and power were means of the sampled current over the time points.
+  Between edges the steps are long, and the trapezoid through the samples is not the charge
+  that the gear integrator moved.
+- Fix: the reg deck integrates the supply current and the supply power on two 1 nF capacitors
+  (the simulator's own integration, so charge is conserved) and reads them at the window's ends.
+  Against a reference run (reltol 1e-4, 0.1 ns step limit, 771 s) the integrated current agrees
+  within 0.1 % at a 0.5 ns or 2 ns step limit. At tt, 50 uA the reference gives 189.3 uA and
+  44.0 %; the project's settings give 191.7 uA and 43.5 %, of which 1.1 % of current is two
+  more shots in the window (vout ends 20 mV higher): allowing for the charge left on the output,
+  43.6 % against 43.7 %. The old measurement read 44.3 % in the first cut's run, so every
+  efficiency figure falls by about 0.5 to 0.9 points.
+
+## Timestep too small at the comparator's decision
+- Symptom: at reltol 1e-3 and xtrtol 7, single-bench runs (`signoff sim signoff/dogpump.toml
+  BENCH --corner C`) of reg at tt 5 uA, ripple at tt and reg at ff_hot 5 uA stopped with
+  "Timestep too small ... cause unrecorded", each 1 to 2.4 ns after a rising clock edge, while
+  the comparator was deciding. Each stop repeats exactly when the deck is run again.
+- Cause: not found in full. The controller's outputs of a stopped run (reg at tt, 5 uA) replayed
+  as PWL sources, with no XSPICE device left, followed the stopped run within 20 uV on vout and
+  ran through the stopping point, so the XSPICE part (the d_cosim device, which cannot undo a
+  time step, and its bridges) takes part. Stopping and resuming the run 0.4 ns before the stop
+  also ran through. 0.1 fF on every node (cshunt), KLU, gmin 1e-11, a d_cosim queue of 256 and
+  itl4 = 20 did not remove it.
+- Fix: the input bridges' delays from 10 ps to 0.1 ns, as an input stage of the controller's
+  cells would have (the comparator's result is sampled 25 ns later, the clock 0.1 ns later
+  than before). The controller's input also carries its wire load now (5 fF on each comparator
+  output, as the offset bench has always had). Every run of the reg, ripple and rail benches at
+  the four corners ran through with these settings.
