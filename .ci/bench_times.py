@@ -1,8 +1,8 @@
 """Prints the time of every simulation of a signoff run, summed by bench, in core-minutes.
 
-Each run folder holds run.log.cmd, written as the run starts, and run.log, written to its end
-(a post script appends to it), so the two modification times bound the run. One run is one
-ngspice or command process on one core.
+Each run folder holds run.log.cmd, written as the run starts, and run.log, written as it ends,
+so the two modification times bound the run. A post script's own log (post.log, a few seconds
+a run) is not counted. One run is one ngspice or command process on one core.
 """
 import collections
 import os

@@ -34,96 +34,101 @@ sample and slice b with it while its strength state is set.
 
 ## Results
 
-All figures below come from one whole run, `bash .ci/run` (which calls `make test`, that is
-`signoff run signoff/dogpump.toml`) on a clean clone of commit b4387a2, 8 cores, 18 min 36 s.
-Every row ran on the **schematic** core: the core is not drawn yet, so the specification's
-"extracted core" rows (vout_mean, ripple, efficiency, efficiency_typ) are judged on the
-schematic, as its table allows until the core is drawn. The controller runs as RTL through
-d_cosim, so its cells are not yet counted in efficiency and supply current.
-
-That run's verdict was **SIGNOFF FAIL**: besides the rows on the pending list, ngspice stopped
-with "timestep too small" in four of the 30 transistor runs (reg at ff_hot 50 uA and ss_hot 5 uA,
-rail at ss_cold), so those rows had no value there. The next commit (254c71f) changes only the
-simulator tolerances for this (reltol 5e-4, itl4 100; see docs/failures.md); its whole run
-(`bash .ci/run` on a clean clone of 254c71f, 22 min 59 s on 8 cores) ended **SIGNOFF OPEN**,
-exit 0, with no stopped run: everything that failed there is on the pending list (lv_overstress
-1.811 V at ff_hot, well_forward_bias -0.389 V at tt, the two model rows). The per-corner figures
-below are still those of the b4387a2 run. In separate single-bench runs on the first cut
-(`signoff sim signoff/dogpump.toml BENCH --corner C`), reg at ff_hot 50 uA gave 1.999 V and
-38.2 %, and the rail at ss_cold gave a start-up of 4.41 us, overstress 2.60 V, bypass gap 19.5 mV.
-
-Rows as signoff judged them in that run (a "-" is a corner the row does not name, or a row with
-a stopped run at some corner, which signoff then leaves without a value):
+All figures below come from one whole run, `bash .ci/run` (which calls `make test`: the
+measurement tests, then `signoff run signoff/dogpump.toml`) on a clean clone of commit 6aace17
+with an empty HOME, 8 cores: 10 min 54 s, 82.3 core-minutes of simulation. Its verdict was
+**SIGNOFF OPEN**, exit 0: everything that failed stands in signoff/pending. Later commits change
+only the documentation, the reasons in signoff/pending and a comment. Every row ran on the **schematic** core: the core is not
+drawn yet, so the specification's "extracted core" rows (vout_mean, ripple, efficiency,
+efficiency_typ) are judged on the schematic, as its table allows until the core is drawn. The
+controller runs as RTL through d_cosim, so its cells are not yet counted in efficiency and
+supply current.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| vout_mean | 1.92 to 2.08 V | - | - | - | - | not built yet (pending) |
-| cmp_offset | -12 to 12 mV | -8.867 / 7.718 (mean -3/+3 sigma, 50 samples) | - | - | - | met |
-| ripple | at most 60 mV | 37.43 | 37.73 | 33.87 | 39.28 | met |
-| efficiency | at least 35 % | - | - | - | - | not built yet (pending) |
-| efficiency_typ | at least 45 % | 44.34 (missed) | - | - | - | stretch: missed (pending) |
-| startup | at most 10 us | - | - | - | - | not built yet (pending) |
-| overstress | at most 3.3 V | - | - | - | - | not built yet (pending) |
-| supply_current | at most 360 uA | 188 | - | - | - | met |
+| vout_mean, 5 uA | 1.92 to 2.08 V | 2.0056 | 2.0063 | 2.0047 | 2.0057 | met (schematic) |
+| vout_mean, 50 uA | 1.92 to 2.08 V | 1.9996 | 1.9999 | 1.9982 | 1.9983 | met (schematic) |
+| cmp_offset | -12 to 12 mV | -8.87 / +7.72 (mean -/+ 3 sigma, 50 samples) | - | - | - | met |
+| ripple | at most 60 mV | 39.17 | 36.35 | 32.45 | 41.28 | met (schematic) |
+| efficiency | at least 35 % | 43.43 | 49.04 | 47.38 | 38.02 | met (schematic) |
+| efficiency_typ (stretch) | at least 45 % | 43.43 | - | - | - | missed, gates nothing (pending) |
+| startup | at most 10 us | - | 4.409 | - | - | met |
+| overstress | at most 3.3 V | 2.848 | 2.597 | 2.598 | 3.107 | met |
+| supply_current | at most 360 uA | 191.8 | - | - | - | met |
 | model_openloop | -5 to 5 % | - | - | - | - | not built yet (pending) |
 | model_mean | 1.92 to 2.08 V | - | - | - | - | not built yet (pending) |
-| r2_m1_gate_drive | at least 0.97 V | 1.187 | 1.062 | 1.065 | 1.31 | met |
-| r2_m2_gate_drive | at least 0.97 V | 1.145 | 1.031 | 1.012 | 1.236 | met |
-| r2_m3_gate_drive | at least 0.97 V | 1.109 | 0.9944 | 0.9863 | 1.224 | met |
-| r4_ck2_low | at least 95 % | 98.83 | 99.06 | 98.68 | 98.55 | met |
-| r4_ck2_high | at least 190 % | 193.7 | 194 | 193.8 | 193.4 | met |
-| r4_ck2b_low | at least 95 % | 98.83 | 99.06 | 98.68 | 98.55 | met |
-| r4_ck2b_high | at least 190 % | 193.7 | 194 | 193.8 | 193.4 | met |
+| r2_m1_gate_drive | at least 0.97 V | 1.187 | 1.062 | 1.065 | 1.310 | met |
+| r2_m2_gate_drive | at least 0.97 V | 1.145 | 1.031 | 1.012 | 1.237 | met |
+| r2_m3_gate_drive | at least 0.97 V | 1.109 | 0.994 | 0.986 | 1.224 | met |
+| r4_ck2_low, r4_ck2b_low | at least 95 % | 98.83 | 99.06 | 98.68 | 98.55 | met |
+| r4_ck2_high, r4_ck2b_high | at least 190 % | 193.7 | 194.0 | 193.8 | 193.4 | met |
 | dead_time | 1 to 2 ns | 1.242 | 1.617 | 1.894 | 1.087 | met |
 | window_delay | at least 4 ns | 4.626 | 5.406 | 6.782 | 4.397 | met |
-| pd_state | at most 50 mV | 0.0005785 | 0.0006269 | 0.0007221 | 0.005242 | met |
-| lv_overstress | at most 1.45 V | - | - | - | - | not built yet (pending) |
-| well_forward_bias | at least -0.3 V | - | - | - | - | not built yet (pending) |
-| bypass_gap | at most 100 mV | - | - | - | - | not built yet (pending) |
-| logic_failures | at most 0 cases | 0 | 0 | 0 | 0 | met |
+| pd_state | at most 50 mV | 0.0006 | 0.0006 | 0.0007 | 0.0052 | met |
+| lv_overstress | at most 1.45 V | 1.592 | 1.412 | 1.422 | 1.776 | missed (pending) |
+| well_forward_bias | at least -0.3 V | -0.390 | -0.213 | -0.240 | -0.265 | missed (pending) |
+| bypass_gap | at most 100 mV | 4.98 | 19.51 | 14.62 | 2.92 | met |
+| logic_failures | at most 0 cases | 0 (one run: no corner bears on the RTL) | - | - | - | met |
 
-Figures of each transistor run of the same CI run (from the run folders' logs):
+Other figures of the same run, from the run folders' logs:
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| reg vout_mean_v, 50u | 2 | 2 | 1.998 | stopped (timestep too small) |
-| reg eff_pct, 50u | 44.34 | 49.15 | 47.56 | stopped (timestep too small) |
-| reg idd_ua, 50u | 188 | 188.4 | 194.5 | stopped (timestep too small) |
-| reg q_shot_pc, 50u | 2.809 | 1.984 | 1.908 | stopped (timestep too small) |
-| reg idd_skip_ua, 50u | 9.765 | 8.203 | 9.138 | stopped (timestep too small) |
-| reg vout_mean_v, 5u | 2.006 | 2.006 | stopped (timestep too small) | 2.006 |
-| reg eff_pct, 5u | 27.72 | 34.7 | stopped (timestep too small) | 21.46 |
-| reg idd_ua, 5u | 30.15 | 26.77 | stopped (timestep too small) | 35.41 |
-| reg q_shot_pc, 5u | 2.381 | 1.852 | stopped (timestep too small) | 2.941 |
-| reg idd_skip_ua, 5u | 9.144 | 7.51 | stopped (timestep too small) | 12.76 |
-| rail t_settle_us | 2.857 | stopped (timestep too small) | 4.51 | 2.156 |
-| rail vmax_v | 2.846 | stopped (timestep too small) | 2.597 | 3.105 |
-| rail lv_vmax_v | 1.625 | stopped (timestep too small) | 1.451 | 1.809 |
-| rail well_min_v | -0.3886 | stopped (timestep too small) | -0.2389 | -0.2646 |
-| rail byp_gap_mv | 4.968 | stopped (timestep too small) | 14.58 | 2.92 |
-| rail idd_pd_ua | 0.2265 | stopped (timestep too small) | 0.3233 | 0.7788 |
+| reg shots in 200 clocks, 50 uA / 5 uA | 180 / 21 | 252 / 27 | 262 / 29 | 137 / 17 |
+| reg q_shot_pc (load charge a shot), 50 uA | 2.778 | 1.984 | 1.908 | 3.650 |
+| reg idd_skip_ua (clocks with no shot), 50 uA | 10.09 | 8.40 | 9.34 | 13.59 |
+| reg idd_ua, 5 uA | 30.54 | 26.93 | 28.78 | 35.96 |
+| rail idd_pd_ua (power-down) | 0.303 | 0.173 | 0.508 | 0.867 |
+| rail t_settle_us | 2.857 | 4.409 | 4.559 | 2.156 |
 
-Status "pending" rows stand in signoff/pending with their reasons, best figures and attempts.
-Design targets still open beside the rows: comparator current 5.8 uA against a 5 uA budget and
-its kickback 23 mV peak to peak (common-mode within 0.3 mV) against 6 mV; overstress 3.105 V at
-ff_hot against the 3.1 V budget (the row is 3.3 V).
+Efficiency and supply current are read from the supply charge and energy that the simulator
+itself integrates (two 1 nF integrators in the reg deck). The first cut's figures came from a
+trapezoid mean of the sampled supply current, which read about 0.8 % low at the bench's step
+limit, so its efficiencies were about 0.5 to 0.9 points higher (doc/failures.md). Design targets
+still open beside the rows: comparator current 5.8 uA against a 5 uA budget and its kickback
+23 mV peak to peak (common-mode within 0.3 mV) against 6 mV; overstress 3.107 V at ff_hot
+against the 3.1 V budget (the row is 3.3 V); efficiency 38.0 % at ff_hot against the 40 % design
+target.
 
-![rail at tt: start-up, load steps, power-down](docs/rail_typ.png)
+![rail at tt: start-up, load steps, power-down](doc/rail_typ.png)
 
 The plot is benches/plot_rail.py on that run's rail bench at tt (`make typ` redraws it).
+
+### Run time
+
+Simulation time of the same run, as .ci/run prints it (one run is one ngspice process on one
+core; the eight cores ran eight at a time):
+
+| bench | runs | core-minutes | longest run, minutes |
+|---|---|---|---|
+| boost2x | 4 | 0.5 | 0.15 |
+| bootsw | 4 | 2.5 | 0.65 |
+| nonoverlap | 4 | 3.4 | 0.93 |
+| offset | 50 | 5.7 | 0.16 |
+| rail | 4 | 20.6 | 5.35 |
+| reg | 8 | 31.5 | 4.83 |
+| ripple | 4 | 18.1 | 4.65 |
+| all | 78 | 82.3 | |
+
+On two cores this is about 41 minutes of simulation, within CI's 120. The simulator runs with
+gear integration, reltol 1e-3 and `set xtrtol=7`, which keeps the default trtol that the
+controller's XSPICE devices would otherwise cut to 1 for the whole circuit. A regulation run at
+50 uA still takes 4.4-4.8 minutes against the 3 minutes that the plan gives it (pending:
+runtime, with the attempts).
 
 ## Set-up and use
 
 On a fresh machine of this project's kind (ngspice 45 with d_cosim, Icarus Verilog, the IHP
 SG13G2 kit under PDK_ROOT, and `signoff` on PATH):
 
-    make typ     # the whole rail at typical: start-up from 0 V, load steps 5/50 uA, power-down; writes docs/rail_typ.png
-    make test    # what CI runs: the whole signoff run, then the pending list; fails on SIGNOFF FAIL or ERROR
+    make typ     # the whole rail at typical: start-up from 0 V, load steps 5/50 uA, power-down; writes doc/rail_typ.png
+    make test    # what CI runs: the measurement tests, the whole signoff run, then the pending list; fails on SIGNOFF FAIL or ERROR
 
 Other targets:
 
 | target | what it does |
 |---|---|
+| `make measure-tests` | the tests of the project's own measurement scripts (rawfile.py, rail_post.py, reg_post.py) on synthetic raw files |
 | `make corners` | every bench at each corner (tt, ss_cold, ss_hot, ff_hot), then the comparator's 50-sample mismatch run |
 | `make core` | not built yet: will draw the core in Magic and run `signoff run` |
 | `make vi` | not built yet: the open-loop output against load |
@@ -148,14 +153,31 @@ While designing, run one bench at one corner:
 
 | bench | deck | figures |
 |---|---|---|
-| reg | benches/reg.sp (+ regfixture.inc, reg_post.py) | vout_mean_v, eff_pct, idd_ua over 200 clocks after 40 from a pre-charged output; shots, q_shot_pc, idd_skip_ua |
+| reg | benches/reg.sp (+ regfixture.inc, reg_post.py) | vout_mean_v, eff_pct, idd_ua over 200 clocks after 40 from a pre-charged output (supply charge and energy from integrators); shots, q_shot_pc, idd_skip_ua |
 | ripple | benches/ripple.sp | ripple_mv with a 50 mV, 1 MHz, 1 ns-edge square wave on vdd |
-| rail | benches/rail.sp (+ rail_post.py) | t_settle_us, vmax_v (every terminal pair of every device, bulk and wells, every time point), lv_vmax_v, well_min_v, byp_gap_mv, idd_pd_ua |
+| rail | benches/rail.sp (+ rail_post.py) | from all nodes at 0 V: enable at 0.2 us with 50 uA, 5 uA from 10.2 us, 50 uA from 12.2 us, power-down at 14.2 us, end at 16.7 us. t_settle_us, vmax_v (every terminal pair of every device, bulk and wells, every time point), lv_vmax_v, well_min_v, byp_gap_mv, idd_pd_ua |
 | offset | benches/offset.sp | offset_mv, one mismatch sample with the rail's source impedances on both inputs (50 fixed seeds) |
 | bootsw | benches/bootsw.sp | gate drive A - E and D - E of M1-M3 at the end of transfer; iout open loop at 2.0 V |
 | boost2x | benches/boost2x.sp | 2vdd clock levels after 20 clocks from 0 V |
 | nonoverlap | benches/nonoverlap.sp | dead time, window delay, pd state |
 | logic | tests/run_logic.sh, tests/ctrl_tb.sv, tests/cases/ | failures of the controller's self-checking testbench |
 
-docs/review.md lists every design-review finding with the run that covers it; docs/failures.md
-keeps each design failure met on the way.
+## Verification
+
+Besides signoff's checks, tests/test_measure.py tests the project's own measurements
+(benches/rawfile.py, rail_post.py, reg_post.py) on synthetic raw files with known answers: a
+planted terminal pair over 3.3 V found and named, wells below the substrate, a settle time,
+unequal values in both orders wherever a worst is picked, an extracted-style netlist with plain C
+and R elements inside a block, the skip-only current at two scales, and missing, truncated and
+garbled raw files, which must fail. They run first in `make test`.
+
+The specification asks for two kit rules (LU.b, the substrate ties within 20 um of N+ outside a
+well, and the wide-metal spacing) to be measured in a script of the project's own. Both are part
+of the kit's KLayout decks that signoff's drc runs (the main deck and the maximal deck), and the
+project writes no check that signoff makes, so that script is not written. No layout exists yet
+for either deck to run on.
+
+## Documentation
+
+doc/design_review.rst lists every design-review finding with its failing case, severity, fix and
+the test or run that covers it; doc/failures.md keeps each design failure met on the way.
