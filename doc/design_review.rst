@@ -103,7 +103,8 @@ whole run named in the README; "open" items stand in signoff/pending.
      - high
      - xtrtol = 7, a shorter rail timeline, cocotb inside the model bench, the controller's
        cells only where they are counted, per-bench times printed.
-     - .ci/run's run time and per-bench table.
+     - .ci/run's run time and per-bench table (82 core-minutes without the parts still open:
+       the drawn core, the model, the flow and the controller's cells).
    * - R14
      - Magic's deck has no device for the isolated tub, so a ring on the wrong net passes lvs
        and clamps n1 on silicon; the tub capacitance is never extracted.
