@@ -10,28 +10,30 @@ import sys
 
 
 def main():
-    top = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dogpump"
-    if not os.path.isdir(top):
-        sys.exit(f"bench_times: no run folder {top}")
+    tops = sys.argv[1:] or ["build/signoff/dogpump"]
     seconds = collections.defaultdict(list)
-    for folder, _, files in os.walk(top):
-        if "run.log.cmd" not in files or "run.log" not in files:
-            continue
-        # a run folder is .../BENCH/RUN: spec/BENCH/RUN for the rows, longer for the faults
-        bench = os.path.dirname(os.path.relpath(folder, top))
-        bench = bench[len("spec/"):] if bench.startswith("spec/") else bench
-        start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
-        end = os.path.getmtime(os.path.join(folder, "run.log"))
-        seconds[bench].append(end - start)
+    for top in tops:
+        if not os.path.isdir(top):
+            sys.exit(f"bench_times: no run folder {top}")
+        config = os.path.basename(top.rstrip("/"))
+        for folder, _, files in os.walk(top):
+            if "run.log.cmd" not in files or "run.log" not in files:
+                continue
+            # a run folder is .../BENCH/RUN: spec/BENCH/RUN for the rows, longer for the faults
+            bench = os.path.dirname(os.path.relpath(folder, top))
+            bench = bench[len("spec/"):] if bench.startswith("spec/") else bench
+            start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
+            end = os.path.getmtime(os.path.join(folder, "run.log"))
+            seconds[f"{config}/{bench}"].append(end - start)
     if not seconds:
-        sys.exit(f"bench_times: no run under {top}")
-    print(f"{'bench':<24} {'runs':>5} {'core-min':>9} {'longest run, min':>17}")
+        sys.exit(f"bench_times: no run under {' '.join(tops)}")
+    print(f"{'bench':<36} {'runs':>5} {'core-min':>9} {'longest run, min':>17}")
     total = 0.0
     for bench in sorted(seconds):
         runs = seconds[bench]
         total += sum(runs)
-        print(f"{bench:<24} {len(runs):>5} {sum(runs) / 60:>9.1f} {max(runs) / 60:>17.2f}")
-    print(f"{'all simulations':<24} {sum(map(len, seconds.values())):>5} {total / 60:>9.1f}")
+        print(f"{bench:<36} {len(runs):>5} {sum(runs) / 60:>9.1f} {max(runs) / 60:>17.2f}")
+    print(f"{'all simulations':<36} {sum(map(len, seconds.values())):>5} {total / 60:>9.1f}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,9 @@ dogpump bootsw: gate drive and settling of the transfer switches at the end of t
 .include ../netlist/pumpcore.sp
 .param tclk=50n
 Vdd vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} {tclk/2} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+* clock: a core clock buffer's output, 200 ohm, 0.2 ns edges
+Vclk clkd 0 pulse(0 {vdd} {tclk/2} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+Rclk clkd clk 200
 Vpd pd 0 0
 Vsa sa 0 {vdd}
 Vsb sb 0 0
@@ -18,14 +20,14 @@ Xda1 vdd 0 a_p2b a_b1 capdrv
 Xda2 vdd 0 a_p2 a_b2 capdrv
 Xdb1 vdd 0 b_p2b b_b1 capdrv
 Xdb2 vdd 0 b_p2 b_b2 capdrv
-Xcore vdd 0 ven vout a_p1b a_p2b a_b1 a_b2 b_p1b b_p2b b_b1 b_b2 pumpcore
+Xcore vdd 0 ven vout a_p1b a_p2b a_b1 a_b2 b_p1b b_p2b b_b1 b_b2 a_n1 a_n2 b_n1 b_n2 pumpcore
 Vout vout 0 2.0
-Bm1ae m1ae 0 V=v(xcore.xa.xm1.a)-v(xcore.xa.n1)
-Bm1de m1de 0 V=v(vdd)-v(xcore.xa.n1)
-Bm2ae m2ae 0 V=v(xcore.xa.xm2.a)-v(xcore.xa.n2)
-Bm2de m2de 0 V=v(xcore.xa.n1)-v(xcore.xa.n2)
+Bm1ae m1ae 0 V=v(xcore.xa.xm1.a)-v(a_n1)
+Bm1de m1de 0 V=v(vdd)-v(a_n1)
+Bm2ae m2ae 0 V=v(xcore.xa.xm2.a)-v(a_n2)
+Bm2de m2de 0 V=v(a_n1)-v(a_n2)
 Bm3ae m3ae 0 V=v(xcore.xa.xm3.a)-v(vout)
-Bm3de m3de 0 V=v(xcore.xa.n2)-v(vout)
+Bm3de m3de 0 V=v(a_n2)-v(vout)
 .tran 0.5n {40*tclk} uic
 .meas tran m1_ae_v find v(m1ae) when v(a_p2)={vdd/2} fall=last
 .meas tran m1_de_v find v(m1de) when v(a_p2)={vdd/2} fall=last

@@ -1,19 +1,15 @@
 nonoverlap: dead times, shot window delay and power-down state of both slices
-* clk 20 MHz (rises at 5 + 50k ns, falls at 30 + 50k ns, 0.1 ns edges). pd is high until
-* 57 ns, then low. The controller's shots change 3 ns after clk falls (its slowest):
-* slice a shoots in the clock-low halves starting at 80, 130 and 230 ns, slice b at 130 and
-* 230 ns (shots of both slices together, a lone shot, a repeated shot, a skipped clock).
-* Loads as in the rail (netlist/dogpump.sp, pumpslice.sp): each phase output 50 fF of hv gates;
-* p2b and p2 each drive a capdrv into 4.4 pF (b1 from NOT p2, b2 from p2); p1b/p2b drive a
-* boost2x with 60 fF on each output; ven 2 pF; ckc 20 fF.
-* Figures (every time at 50 % of vdd):
-*   dead_ns   the dead time farthest toward a limit (1-2 ns) over every transition of both
-*             slices: p1 fall to p2 rise and p2 fall to p1 rise, and the same on the
-*             complements (p1b rise to p2b fall, p2b rise to p1b fall)
-*   window_ns the shortest delay from clk's falling edge to p1's fall, over every shot
-*   pd_mv     the highest level of any phase output or ven while pd is high (20-55 ns)
-* nonoverlap and capdrv are listed cells (signoff supplies them); boost2x is part of the drawn
-* core's schematic, which this bench does not instantiate, so it is included here
+* clk 20 MHz (rises at 5 + 50k ns, falls at 30 + 50k ns, 0.1 ns edges); pd high until 57 ns.
+* The controller runs on ckc, which falls 0.2-0.4 ns after clk, and its shots change 3 ns
+* after that at its slowest, so here they change 3.5 ns after clk falls. Slice a shoots in the
+* clock-low halves from 80, 130 and 230 ns, slice b from 130 and 230 ns.
+* Loads: 100 fF on each phase complement that enters the core (64 fF of the drawn core's own
+* wiring, 15 fF of route, about 20 fF of gates), 50 fF on each true phase, a capdrv into
+* 4.4 pF on p2b and p2, a boost2x with 60 fF outputs on p1b and p2b, ven 2 pF, ckc 20 fF.
+* Figures at 50 % of vdd: dead_ns, the dead time farthest toward a limit over every
+* transition of both slices and their complements; window_ns, the shortest delay from ckc's
+* falling edge to p1's fall; pd_mv, the highest phase output or ven while pd is high.
+* boost2x belongs to the drawn core's schematic, which this bench does not instantiate.
 .include ../netlist/boost2x.sp
 
 * Power-up: every source is 0 V at t = 0, so the operating point is all nodes at 0 V (the
@@ -23,22 +19,22 @@ vdd vdd 0 pwl(0 0 2n {vdd})
 vss vss 0 0
 vclk clk 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 24.9n 50n)
 vpd pd 0 pwl(0 0 2n {vdd} 56.9n {vdd} 57.1n 0)
-vsa shot_a 0 pwl(0 0 82.9n 0 83.1n {vdd} 182.9n {vdd} 183.1n 0 232.9n 0 233.1n {vdd} 282.9n {vdd} 283.1n 0)
-vsb shot_b 0 pwl(0 0 132.9n 0 133.1n {vdd} 182.9n {vdd} 183.1n 0 232.9n 0 233.1n {vdd} 282.9n {vdd} 283.1n 0)
+vsa shot_a 0 pwl(0 0 83.4n 0 83.6n {vdd} 183.4n {vdd} 183.6n 0 233.4n 0 233.6n {vdd} 283.4n {vdd} 283.6n 0)
+vsb shot_b 0 pwl(0 0 133.4n 0 133.6n {vdd} 183.4n {vdd} 183.6n 0 233.4n 0 233.6n {vdd} 283.4n {vdd} 283.6n 0)
 xdut vdd vss clk pd shot_a shot_b ven ckc a_p1 a_p1b a_p2 a_p2b b_p1 b_p1b b_p2 b_p2b nonoverlap
 
 * loads
 ca1 a_p1 0 50f
-ca1b a_p1b 0 50f
+ca1b a_p1b 0 100f
 ca2 a_p2 0 50f
-ca2b a_p2b 0 50f
+ca2b a_p2b 0 100f
 cb1 b_p1 0 50f
-cb1b b_p1b 0 50f
+cb1b b_p1b 0 100f
 cb2 b_p2 0 50f
-cb2b b_p2b 0 50f
-xda1 vdd vss a_p2b a_b1 capdrv
+cb2b b_p2b 0 100f
+xda1 vdd vss a_p2b a_b1 capdrv wn=3u
 xda2 vdd vss a_p2 a_b2 capdrv
-xdb1 vdd vss b_p2b b_b1 capdrv
+xdb1 vdd vss b_p2b b_b1 capdrv wn=3u
 xdb2 vdd vss b_p2 b_b2 capdrv
 cba1 a_b1 0 4.4p
 cba2 a_b2 0 4.4p
@@ -74,7 +70,7 @@ foreach tf 79n 129n 229n
   let u2f = -1
   let u2r = -1
   let u1f = -1
-  meas tran tc  when v(clk)=$&vh fall=1 td=$tf > /dev/null
+  meas tran tc  when v(ckc)=$&vh fall=1 td=$tf > /dev/null
   meas tran t1f when v({$sl}_p1)=$&vh fall=1 td=$tf > /dev/null
   meas tran t2r when v({$sl}_p2)=$&vh rise=1 td=$tf > /dev/null
   meas tran t2f when v({$sl}_p2)=$&vh fall=1 td=$tf > /dev/null
@@ -123,7 +119,7 @@ foreach tf 129n 229n
   let u2f = -1
   let u2r = -1
   let u1f = -1
-  meas tran tc  when v(clk)=$&vh fall=1 td=$tf > /dev/null
+  meas tran tc  when v(ckc)=$&vh fall=1 td=$tf > /dev/null
   meas tran t1f when v({$sl}_p1)=$&vh fall=1 td=$tf > /dev/null
   meas tran t2r when v({$sl}_p2)=$&vh rise=1 td=$tf > /dev/null
   meas tran t2f when v({$sl}_p2)=$&vh fall=1 td=$tf > /dev/null

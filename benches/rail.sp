@@ -2,8 +2,14 @@ dogpump rail: start-up from 0 V, load steps, power-down
 .include ../netlist/dogpump.sp
 .include ../netlist/ctrl.sp
 .param tclk=50n
-Vdd vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} {tclk/2} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+* supply: the chip's core grid, 1 ohm from the source to the rail's pins with 200 pF of the
+* grid's decoupling there; v(vdd) is the pin
+Vdd vdds 0 {vdd}
+Rgrid vdds vdd 1
+Cgrid vdd 0 200p
+* clock: a core clock buffer's output, 200 ohm, 0.2 ns edges
+Vclk clkd 0 pulse(0 {vdd} {tclk/2} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+Rclk clkd clk 200
 Vref vref 0 1.0
 
 * enable at 0.2 us, power-down at 14.2 us
@@ -22,6 +28,12 @@ Vrs rs 0 pwl(0 1 0.2u 1 {0.2u+1n} 0)
 Sref vref xdut.vref_f rs 0 swref
 .model swref sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 
+* time points at the comparator's decision
+* ngspice limits its step after each breakpoint, so a breakpoint every 0.25 ns from 1 to 4 ns
+* after each rising clock edge keeps the step short while the latch regenerates. Left to grow to
+* 0.25 ns there, the step ended about one run in two with "timestep too small".
+Vbp bp 0 pwl(0 0 26.00n 0 26.25n 0.001 26.50n 0 26.75n 0.001 27.00n 0 27.25n 0.001 27.50n 0 27.75n 0.001 28.00n 0 28.25n 0.001 28.50n 0 28.75n 0.001 29.00n 0 50n 0 r=0)
+Rbp bp 0 1meg
 .tran 0.5n 16.7u uic
 .control
 set filetype=binary

@@ -1,5 +1,5 @@
 dogpump reg: regulation at a fixed load from a pre-charged output
-Vdd vdd 0 {vdd}
+Vdd vdds 0 {vdd}
 .include regfixture.inc
 
 * supply charge and energy

@@ -1,5 +1,5 @@
 * regfixture: the rail in regulation, shared by the reg and ripple decks (included after the
-* deck's own supply source Vdd).
+* deck's own supply source Vdd, which feeds vdds).
 * Timing: pd released at 0.1 us; the bench holds vout at 2.0 V through a switch (the
 * pre-charged output) until trel, past the controller's 16-clock start-up hold; then 40 clocks
 * settle and 200 clocks are measured (t0 to t1).
@@ -7,7 +7,13 @@
 .include ../netlist/ctrl.sp
 .param iload=50u
 .param tclk=50n trel={0.1u + 20*tclk} t0={trel + 40*tclk} t1={t0 + 200*tclk}
-Vclk clk 0 pulse(0 {vdd} {tclk/2} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+* supply: the chip's core grid, 1 ohm from the source to the rail's pins with 200 pF of the
+* grid's decoupling there; v(vdd) is the pin
+Rgrid vdds vdd 1
+Cgrid vdd 0 200p
+* clock: a core clock buffer's output, 200 ohm, 0.2 ns edges
+Vclk clkd 0 pulse(0 {vdd} {tclk/2} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+Rclk clkd clk 200
 Vref vref 0 1.0
 Vpd pd 0 pwl(0 {vdd} 0.1u {vdd} 0.1002u 0)
 Xdut vdd 0 clk vref pd vout ready dogpump
@@ -25,4 +31,10 @@ Spre vout pre rel 0 swpre
 Vrs rs 0 pwl(0 1 0.1u 1 {0.1u+1n} 0)
 Sref vref xdut.vref_f rs 0 swref
 .model swref sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
+* time points at the comparator's decision
+* ngspice limits its step after each breakpoint, so a breakpoint every 0.25 ns from 1 to 4 ns
+* after each rising clock edge keeps the step short while the latch regenerates. Left to grow to
+* 0.25 ns there, the step ended about one run in two with "timestep too small".
+Vbp bp 0 pwl(0 0 26.00n 0 26.25n 0.001 26.50n 0 26.75n 0.001 27.00n 0 27.25n 0.001 27.50n 0 27.75n 0.001 28.00n 0 28.25n 0.001 28.50n 0 28.75n 0.001 29.00n 0 50n 0 r=0)
+Rbp bp 0 1meg
 .tran 0.5n {t1} uic

@@ -1,7 +1,7 @@
 dogpump ripple: output ripple with a square wave on the supply
 * Figure: ripple_mv, the output's peak to peak over 200 clocks from a pre-charged output, with
-* a 50 mV peak-to-peak 1 MHz square wave with 1 ns edges about the corner's vdd.
-Vdd vdd 0 pulse({vdd-0.025} {vdd+0.025} 0 1n 1n 499n 1u)
+* a 50 mV peak-to-peak 1 MHz square wave with 1 ns edges about the corner's vdd, at the source.
+Vdd vdds 0 pulse({vdd-0.025} {vdd+0.025} 0 1n 1n 499n 1u)
 .include regfixture.inc
 .control
 save v(vout)

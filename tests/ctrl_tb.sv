@@ -4,8 +4,9 @@
 // +list=FILE names the case files (tests/cases/ctrl_*.txt), one a line. A case file holds
 // one directive a line ('#' starts a comment):
 //   case NAME                 start of a case (for the messages)
-//   run R PD CMP [ABRY]       R clocks; PD = 0 or 1 (set 10 ns after the rising edge) or
-//                             p (pd = 0, then a 3 ns pd pulse 10 ns after the falling edge);
+//   run R PD CMP [ABRY]       R clocks; PD = 0 or 1 (set 10 ns after the rising edge),
+//                             p (pd = 0, then a 3 ns pd pulse 10 ns after the falling edge) or
+//                             h (pd = 0, then a 3 ns pd pulse 12 ns after the rising edge);
 //                             CMP = the comparator latch (1 = low sample), set 3 ns after the
 //                             rising edge; ABRY = shot_a shot_b ready byp expected after
 //                             each falling edge (x = any)
@@ -29,10 +30,16 @@ module ctrl_tb;
 
   localparam real TCK = 50.0;  // 20 MHz
 
-  logic clk = 1'b0, pd = 1'b1, cmp = 1'b0;
+  logic clk = 1'b0, pd, cmp = 1'b0;
   wire  shot_a, shot_b, ready, byp;
 
-  ctrl dut (.clk, .pd, .cmp, .shot_a, .shot_b, .ready, .byp);
+  // Power-up with pd asserted. The clock stands still in pd and the RTL's reset is
+  // edge-triggered, so pd is given an edge at 1 ns to stand for the level seen in silicon.
+  initial #1 pd = 1'b1;
+
+  // the controller runs from the rail's pd-gated clock
+  wire ckc = clk && !pd;
+  ctrl dut (.clk(ckc), .pd, .cmp, .shot_a, .shot_b, .ready, .byp);
 
   always #(TCK / 2) clk = ~clk;
 
@@ -134,6 +141,10 @@ module ctrl_tb;
     clock_no++;
     #3 cmp = c;
     #7 if (pdc == "1") pd = 1'b1; else pd = 1'b0;
+    if (pdc == "h") begin
+      #2 pd = 1'b1;
+      #3 pd = 1'b0;
+    end
     @(negedge clk);
     ref_edge();
     use_now = e_use; high_now = !cmp;
@@ -268,7 +279,7 @@ module ctrl_tb;
       end else if (word == "run") begin
         a4 = "";
         code = $sscanf(line, "%s %d %s %s %s", word, r, a2, a3, a4);
-        if (code < 4 || !(a2 == "0" || a2 == "1" || a2 == "p") || !(a3 == "0" || a3 == "1") ||
+        if (code < 4 || !(a2 == "0" || a2 == "1" || a2 == "p" || a2 == "h") || !(a3 == "0" || a3 == "1") ||
             !(a4 == "" || a4.len() == 4))
           fail($sformatf("%s: bad line: %s", path, line));
         else

@@ -122,13 +122,49 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
   nonoverlap's feedback delay line (project row: 1.45 V).
 - Cause: the phase outputs' 0.1 ns edges couple through the long-channel gate's gate-drain
   capacitance into the lightly loaded output node.
-- Fix: not yet; two attempts are recorded in signoff/pending (lv_overstress).
+- Fix: the delays are now rppd into a small cap_cmim, each followed by one squaring inverter
+  (the rppd and the MIM move in opposite directions over the corners, so the RC part of the
+  dead time holds). Nonoverlap then peaked at 1.38 V in the rail bench at ff_hot. Two earlier
+  attempts (a slower source node, a short input device over a long series device) are in the
+  lv_overstress row of signoff/pending.
+
+## Stack nodes kicked below vss
+- Symptom: with the delay lines clean, 1.44-1.47 V across thin-oxide devices at ff_hot, in the
+  NAND stacks of nonoverlap and of the comparator's SR latch.
+- Cause: a lower device turning off under an upper device that was already off couples its
+  gate's edge into the floating stack node, which goes below vss.
+- Fix: inputs reordered so that a static or stiffly driven input sits on top and the moving one
+  at the bottom, on a narrow device (nonoverlap's window gate and clock gate), and the SR
+  latch's feedback input moved to the top of each stack.
+
+## Shots racing the window
+- Symptom: with the controller clocked from ckc, both shots fell just as the window opened at
+  ff_hot, and p1 dipped to 0.02 V for about 0.3 ns (rail bench, ff_hot).
+- Cause: ckc fell 1.06 ns after clk, so the controller's 3 ns clock-to-shot delay ended after
+  the window, which opens about 4.3 ns after clk.
+- Fix: ckc falls with the buffered clock (0.2 ns after clk) and rises through an RC delay, so the
+  window opens 4.3 ns after ckc falls at ff_hot. The window_delay row is measured from ckc.
 
 ## First shot pulls n1 below the substrate
 - Symptom: rail bench at tt: -0.389 V on n1 (slice b) at the first shot after enable.
 - Cause: a slice that has never toggled has its 2vdd clocks near vdd, so M1's bootstrap is
   weak on the first shot and b1's fall outruns M1's refill of n1.
-- Fix: not yet (signoff/pending: well_forward_bias).
+- Fix: the drivers of C1's bottom plate pull down through 3 um instead of 11 um, so b1 falls
+  about 3.7 times more slowly and M1 refills n1 as it falls, even on the weak first shot. In a
+  short copy of the rail bench at tt the lowest n1 went from -0.391 V (11 um) to -0.145 V (4 um)
+  and -0.044 V (2 um). An earlier attempt, b1 from NOT p2 instead of from p1, is kept.
+
+## Backward conduction through M3 at the end of a shot
+- Symptom: the drawn core's open-loop current at 2.0 V (corecurrent bench, tt) was 91.1 uA
+  against 100.5 uA on the schematic. Deleting groups of extracted wiring capacitors showed the
+  bootstrap bottom plates (B, about 9 fF each) worth 7.3 uA, far more than their charge.
+- Cause: b2 falls with the end of the shot while M3 is still on, so vout conducts back into n2
+  until S3 pulls B, and A with it, down. Every femtofarad on A or B lengthened that window.
+  Backward charge per clock at tt: 1.27 pC on the schematic and 1.97 pC on the first drawing,
+  against about 6.3 pC forward.
+- Fix: S3 6 um wide instead of 1 um (0.70 pC back on the schematic, 0.83 pC drawn), the
+  bootstrap cap's bottom plate on A, and B's route shortened. The drawn core then gave 97.3 % of
+  the schematic's current at tt (106.36 against 109.29 uA).
 
 ## Timestep too small at ss_hot and ff_hot
 - Symptom: in a whole `signoff run`, the regulation runs at ss_hot and ff_hot (50 uA) stopped

@@ -1,0 +1,148 @@
+# dogpump design reference
+
+dogpump makes a regulated 2.0 V rail from the 1.08-1.32 V core supply. Two equal slices of a
+two-stage charge pump with bootstrapped-gate transfer switches (San, Kobayashi et al., circuit 2)
+drive one output. A StrongARM comparator compares half the output with the 1.0 V reference on
+every rising clock edge, and the controller fires slice a on each low sample and slice b with it
+while its strength state is set. The clock is 20 MHz.
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 1.08-1.32 V | core supply; every block draws from it |
+| vss | ground | 0 V | substrate and ground |
+| clk | input | 0/vdd, 20 MHz | clock; the comparator decides on the rising edge, the controller samples on the falling edge |
+| vref | input | 1.0 V | reference, high impedance (filtered inside the rail) |
+| pd | input | 0/vdd | power-down, active high: all switches released, clock stopped, output discharged |
+| vout | output | 2.0 V | the regulated rail, 5-50 uA into 100 pF |
+| ready | output | 0/vdd | the output is in regulation; stays high until pd |
+
+## Operation
+
+Each slice is a chain vdd, M1, n1, M2, n2, M3, vout with flying caps C1 on n1 and C2 on n2.
+In phase p1, the slice's idle state, C1's bottom is high, n1 sits near 2 vdd and M2 moves charge
+into n2. A shot is one p2 interval in the clock-low half: C1's bottom falls and M1 refills n1
+from vdd, while C2's bottom rises, lifts n2 by vdd and M3 delivers into vout. The phases never
+overlap, so no switch pair conducts back.
+
+Each transfer switch is an hv NMOS whose gate sits on the top plate A of a bootstrap cap C_B.
+While the switch is off, C_B is charged to vdd (A to ven through S1, its bottom B to vss through
+S3). To turn the switch on, S6 joins B to the switch's input d, so A rises to about d + vdd and
+the gate drive is vdd whatever the input voltage. The switch sits in an isolated p-well whose
+well and nBuLay tub are tied to d. Gate to bulk is then the boost alone, the body diode points in
+the pumping direction and there is no body effect. The 2vdd clocks that drive S1 come from one
+cross-coupled generator (boost2x) a slice.
+
+The comparator's SR latch holds each decision until the next rising edge, and the controller
+registers it on the falling edge. The non-overlap block opens the delivery window at least 4 ns
+after clk falls, past the controller's clock-to-output delay, and closes it at the next rising
+edge, so a shot's charge has landed before the next decision.
+
+Start-up: when pd falls, the controller holds shots for 16 clocks while an NMOS bypass with a
+bootstrapped gate brings vout to within a few mV of vdd. M3's gate to source would otherwise pass
+the device rating with vout near 0. Slice b fires with slice a until ready.
+
+Power-down: pd forces every phase low and ven to 0, so every bootstrap is released and every
+transfer switch is off, stops the clock of the comparator and the window logic, and turns on the
+divider's discharge switch, which empties the output without a clock.
+
+## Regulation and ripple
+
+With one decision a clock the output's peak to peak is about (S + Iload/f)/Ctot, where S is the
+largest charge the controller fires at once. A 150 pF reservoir inside the rail (hv MOS gate
+capacitance under a MIM array) makes Ctot about 250 pF with the load. The controller's strength
+state sets how much fires at once: slice b joins slice a after three low samples in a row and
+leaves after two high samples in a row. At the fast corner one slice carries 50 uA, so slice b
+stays off there, and at the slow corners both fire.
+
+## Pump core
+
+| block | contents | notes |
+|---|---|---|
+| pumpslice | flying caps C1 and C2 (four 1 pF cap_cmim units each), three bootsw, one boost2x | M1 from vdd to n1 (L 0.45 um), M2 from n1 to n2 and M3 from n2 to vout (L 0.6 um, since their gates reach d + vdd) |
+| bootsw | transfer switch M in an isolated p-well on d, bootstrap cap C_B, refresh switch S1 (isolated well on ven), bottom-plate switch S3, joining switch S6 (hv PMOS, n-well on d) | S6's gate is the 2vdd clock for M2 and M3 and the 0/vdd phase for M1, so S6 is off during refresh and no crowbar runs from d to vss |
+| boost2x | two buffers, two 1.54 pF pump caps (each four 16 um units), cross-coupled hv NMOS pair in an isolated well on vdd | outputs swing from vdd to about 1.94 vdd; the isolated well avoids the body effect that stalls it at ss |
+
+| bootsw port | function |
+|---|---|
+| d, e | switch input and output |
+| ven | refresh supply: vdd while enabled, 0 in power-down |
+| phb | 0/vdd, high during refresh (drives S3) |
+| ck2 | vdd/2vdd, 2vdd during refresh (drives S1) |
+| hg | gate of S6: ck2 for M2 and M3, phb for M1 |
+
+Each shot ends with b2 falling while M3 is still on, so vout conducts back into n2 until S3 has
+pulled the bootstrap down. S3 is 6 um wide to keep that window short; at 1 um the drawn core lost
+8 % of its open-loop current to it. The bootstrap cap's bottom plate, which carries most of the
+cap's parasitic to the substrate, is placed on A.
+
+## Layout of the core
+
+The core measures 288.5 um by 112.9 um (32,557 um^2) and holds the two slices one above the
+other, slice a below. Each slice has C1 and C2 on the left, each a 2 x 2 array of 25.8 um
+cap_cmim units with the tops joined on TopMetal1 and the bottoms on Metal5. To their right is a
+row of the three switches and the 2vdd generator. Each switch is drawn as S3 on the substrate,
+S6 inside the NWell ring of M's tub, M in its nBuLay tub, and S1 in its own tub on ven, with its
+bootstrap cap (20 um for M1, 25.8 um for M2 and M3) above the row. Supplies, phases and the 2vdd
+clocks run on Metal3 under the row, and TopMetal2 carries n1, n2, vout and vdd across it. No
+dummy units are drawn, because the pump depends on the total of each cap and not on matching
+between units.
+
+Every tub ring is tied to the net of the p-well inside it (M1 and the charging pair on vdd, S1
+on ven, M2 on n1, M3 on n2). Magic's extraction has no device for the tub, so lvs sees a ring's
+net only where S6 has its bulk in it. The ring check (ring_check row) reads every ring and
+p-well off the GDS. The tubs' junction capacitance, which no extraction brings, is carried in the
+rail as fixed capacitors: 31.7 fF on each of n1 and n2 of both slices, 93.6 fF on vdd and
+87.8 fF on ven, the zero-bias values of the kit's isolation-box diode for the drawn areas and
+perimeters.
+
+The bootstrap nodes are labelled in the top cell and appear in the extracted netlist as
+xa_xm1_a to xb_xm3_a, so the benches probe them on the drawn core.
+
+![pumpcore layout](pumpcore_layout.png)
+
+## Controller
+
+The controller is clocked by ckc, the rail's copy of clk that stays low in power-down, so its
+flops draw only leakage there. Of its 19 flops, 14 change only during start-up (the reset
+synchroniser, the hold counter, seen, armed, the ready counter, ready and byp). They are clocked
+through the kit's clock gate sg13g2_lgcp_1 with ready inverted as its enable, so their clock stops
+from the edge after ready rises. The gate's latch is open while ckc is low, and pd clears ready
+asynchronously and holds ckc low, so the enable passes the latch before the clock returns, also
+for a pd pulse inside the clock-high half. Three lows or two highs in a row are read from the last
+samples rather than counted. The five flops used in regulation (shot_a, shot_b, strong and two
+sample flags) are clocked every cycle.
+
+| signal | direction | function |
+|---|---|---|
+| clk | in | ckc; every flop samples on its falling edge |
+| pd | in | asynchronous assert, release synchronised |
+| cmp | in | comparator latch, 1 = fb below vref |
+| shot_a, shot_b | out | the slices deliver in this clock's low half |
+| ready | out | in regulation, until pd |
+| byp | out | start-up bypass during the 16-clock hold |
+
+Synthesis (`make ctrl-cells`, Yosys with the kit's typical Liberty) gives 56 cells, 19 of them
+sg13g2_dfrbpq_1. The ctrlpower bench runs that netlist in the kit's transistor models.
+
+## Sensing
+
+| block | contents | sizing |
+|---|---|---|
+| divider | 2 Mohm of rhigh (eight 250 kohm unit segments, w = 2 um), C_top 2.3 pF and C_bottom 2.0 pF of MIM, pd discharge switch | the compensated ratio holds fb at half of vout at every frequency; C_top carries 0.3 pF more than C_bottom for the rhigh bodies and the comparator's input on fb |
+| refrc | two of the divider's unit segments (0.5 Mohm) and its two MIM sizes on vref_f | gives vref_f the source impedance of fb, so the comparator's kickback moves both inputs alike |
+| strongarm | StrongARM latch, output buffers, NAND SR latch, sg13_lv only | input pair 12 um^2 a device, latch NMOS 1 um^2; weak tail so that the pair works near weak inversion |
+
+The divider's unit segment is the same in both halves and in refrc, so process and temperature
+move every resistance together. Its ratio under mismatch is a row of its own (divider_ratio).
+
+## Output stage
+
+| part | device | reason |
+|---|---|---|
+| reservoir | 48 hv NMOS gates of 50 um x 10 um (105 pF) under five 75 um MIM squares (42 pF) | ripple with one decision a clock |
+| bypass | hv NMOS, 250 um / 0.6 um, gate boosted to about 1.85 vdd by a 6 pF MIM on en | brings vout to vdd in the 16-clock hold; with its gate at 0 it blocks both ways |
+| gate refresh and switch | hv PMOS pair, n-well on the boosted node | the refresh device is off while the gate is boosted |
+
+An earlier PMOS bypass with a switched n-well stalled the start-up (Design failures met on the way, "Start-up stalled at vout = vdd").
