@@ -58,13 +58,12 @@ test: tools deps build/ctrl.vvp measure-tests layout
 	@rc=0; signoff run $(CORE) || rc=$$?; signoff run $(CONFIG) || rc=$$?; \
 	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$rc
 
-# the drawn core: GDS under build/layout, its ring check, and the picture in doc/
+# the drawn core: GDS under build/layout, and the picture in doc/
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 layout: | tools deps
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pumpcore.tcl
-	$(PYTHON_EXE) layout/ringcheck.py build/layout/pumpcore.gds
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/pumpcore.gds doc/pumpcore_layout.png

@@ -96,22 +96,26 @@ whole run named in the README; "open" items stand in signoff/pending.
      - medium
      - Controller clocked from the pd-gated clock, start-up flops clock-gated once ready,
        its current measured early; 40 % design target at ff_hot.
-     - open: reg bench with the controller's cells; efficiency row on the extracted core.
+     - ctrl_supply row (ctrlpower bench, the controller's kit cells at tt, 5 uA); efficiency
+       row on the extracted core; idd_pd_ua of the rail bench. Open: the reg bench still runs
+       the controller as RTL (pending: ctrl_cells_power).
    * - R13
      - The extracted core, the model's block runs, the flow and the controller's cells reach
        275-435 core-minutes.
      - high
      - xtrtol = 7, a shorter rail timeline, cocotb inside the model bench, the controller's
        cells only where they are counted, per-bench times printed.
-     - .ci/run's run time and per-bench table (82 core-minutes without the parts still open:
-       the drawn core, the model, the flow and the controller's cells).
+     - .ci/run's run time and per-bench table, with the drawn core and the controller's cells
+       (ctrlpower at tt only); the model and the flow are not built yet.
    * - R14
      - Magic's deck has no device for the isolated tub, so a ring on the wrong net passes lvs
        and clamps n1 on silicon; the tub capacitance is never extracted.
      - high
      - Each switch's hv PMOS helper in its own ring; a project check of the remaining rings;
        tub capacitance carried in the rail.
-     - open: pumpcore lvs, the ring check with a planted wrong ring.
+     - pumpcore's lvs (signoff/pumpcore.toml); ring_check row with the planted fault
+       wrong_ring; the tub capacitance as fixed capacitors in the rail (design reference,
+       Layout of the core). The rings that hold no device stay a 'tool:' row in signoff/pending.
    * - R15
      - rail_post.py stopped on any plain C or R inside a block, so a wire-loaded or extracted
        rail gives no figure.
@@ -125,7 +129,10 @@ whole run named in the README; "open" items stand in signoff/pending.
      - medium
      - The model's fault breaks an assumption the fit cannot absorb; a bootstrap charge term
        from the bootsw run; the capacitor fault aims at pumpcore's own row.
-     - open: the [[fault]] entries and model_openloop.
+     - open: model_openloop. No capacitor fault is planted: with one C1 unit open in each slice
+       (both slices share one netlist) the schematic's open-loop current fell from 109.3 to
+       88.7 uA at tt and from 76.5 to 63.2 uA at ss_hot, still above core_current's 55 uA. The
+       circuit fault planted instead is short_dead_time (nonoverlap).
    * - S1
      - strong never cleared at 50 uA with "four highs": ripple 62-73 mV at tt and ff_hot.
      - high
@@ -136,7 +143,8 @@ whole run named in the README; "open" items stand in signoff/pending.
      - high
      - Delivery opens at least 4 ns after clk falls; the controller's outputs carry 3 ns in
        d_cosim, the limit its flow must hold.
-     - window_delay row; the flow's clock-to-shot check is open.
+     - window_delay row, measured from ckc, the controller's clock; ctrlpower prints the
+       kit cells' clock-to-shot delay (tcq_ns); the flow's check is open.
    * - S3
      - The first shot came before the bypass had brought vout near vdd.
      - high

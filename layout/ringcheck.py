@@ -3,10 +3,6 @@ import sys
 
 import klayout.db as db
 
-# Each tub sits on its device's input side: M1 and the charging pair on vdd, S1 on ven, M2 on n1,
-# M3 on n2. Of a tub's source and drain nets, the schematic's tub net is the first in this order.
-ORDER = ["vdd", "ven", "a_n1", "a_n2", "b_n1", "b_n2", "vout"]
-
 # nBuLay to p-substrate junction at zero bias, from the kit's isolbox diode model (ddnwpsub, doutcaparea_mod:
 # cj 70.13e-18 F/um^2 over the whole box, cjsw 471.3e-18 F/um of its perimeter at xd = 0)
 NBL_AREA_FF_UM2 = 0.07013
@@ -59,11 +55,26 @@ def name_of(netlist, net, labels):
     return names[0] if names else None
 
 
-def main(path):
+def isolated_devices(path):
+    """(source and drain nets, bulk net) of every sg13_hv_nmos off vss in the extracted netlist."""
+    devices = []
+    with open(path) as netlist:
+        for line in netlist:
+            fields = line.split()
+            if len(fields) > 5 and fields[0][0] in "xX" and fields[5] == "sg13_hv_nmos" and fields[4] != "vss":
+                devices.append(({fields[1], fields[3]}, fields[4]))
+    return devices
+
+
+def main(path, netlist_path):
     try:
         layout, top, netlist, region, pactiv, nactiv = nets(path)
+        devices = isolated_devices(netlist_path)
     except Exception as error:
-        print(f"ringcheck: cannot read {path}: {error}")
+        print(f"ringcheck: cannot read {path} or {netlist_path}: {error}")
+        return 2
+    if not devices:
+        print(f"ringcheck: no isolated NMOS in {netlist_path}")
         return 2
     labels = {shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each() if shape.is_text()}
     tubs = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["nbulay"]))).merged()
@@ -90,9 +101,16 @@ def main(path):
             print(f"tub {index} at {place}: no net (ring {ring_name}, p-well {well_name})")
             unnamed += 1
             continue
+        # the tub's net is the bulk of the extracted devices whose labelled source and drain nets
+        # lie in the tub: lvs has matched those bulks to the schematic's
         channels = nactiv.inside(hole)
         found = {name_of(netlist, netlist.probe_net(nactiv, piece.bbox().center()), labels) for piece in channels.each()}
-        wanted = next((net for net in ORDER if net in found), None)
+        bulks = {bulk for pins, bulk in devices if pins & found and pins & labels <= found}
+        if len(bulks) != 1:
+            print(f"tub {index} at {place}: devices inside give bulk nets {sorted(bulks)}")
+            unnamed += 1
+            continue
+        wanted = bulks.pop()
         ok = ring_name == well_name == wanted
         mismatches += not ok
         area = tub.area() * layout.dbu ** 2
@@ -108,4 +126,6 @@ def main(path):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/pumpcore.gds"))
+    if len(sys.argv) != 3:
+        sys.exit("usage: ringcheck.py LAYOUT.gds EXTRACTED.spice")
+    sys.exit(main(sys.argv[1], sys.argv[2]))

@@ -134,8 +134,10 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
 - Cause: a lower device turning off under an upper device that was already off couples its
   gate's edge into the floating stack node, which goes below vss.
 - Fix: inputs reordered so that a static or stiffly driven input sits on top and the moving one
-  at the bottom, on a narrow device (nonoverlap's window gate and clock gate), and the SR
-  latch's feedback input moved to the top of each stack.
+  at the bottom, on a narrow device (nonoverlap's window gate and clock gate). In the SR latch
+  both inputs move, and swapping them made the kick larger (0.22 V), so each stack has a 0.2 um
+  lower device under a 1.5 um upper one: 1.37 V at most across a latch device at ff_hot in the
+  comparator's own deck, against 1.47 V with 0.5 um each.
 
 ## Shots racing the window
 - Symptom: with the controller clocked from ckc, both shots fell just as the window opened at
@@ -225,3 +227,40 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
   than before). The controller's input also carries its wire load now (5 fF on each comparator
   output, as the offset bench has always had). Every run of the reg, ripple and rail benches at
   the four corners ran through with these settings.
+
+## Timestep too small at the comparator's decision, again
+- Symptom: once the benches fed the supply through 1 ohm of grid and the clock through 200 ohm,
+  and with the redesigned non-overlap block, about one rail or regulation run in two stopped
+  with "Timestep too small", always 1.9 to 2.5 ns after a rising clock edge, as the comparator
+  regenerated. Each stop repeats exactly when its deck is run again, and any small change to the
+  deck (a bridge delay, a 0.1 fF load, a later output start) moves it or removes it.
+- Cause: a deck of the comparator alone with the rail's input networks and no XSPICE device
+  (fb wandering +-4 mV about the trip point, 800 decisions in 40 us) stopped the same way in 7 of
+  14 runs at tt and ff_hot, with "trouble with node clk", so the controller's d_cosim is not
+  needed for it. Each stop followed a step of 0.06-0.25 ns taken while the latch's outputs were
+  splitting; the step then fell to delmin without a point converging. The bridge delay of the
+  earlier fix only moved the trouble.
+- Tried on that deck: reltol 5e-4 (2 stops in 12 runs), 2e-4 (1 in 14), 1e-4 (none in 14, but a
+  regulation run took 620 s instead of 300 s), trtol 1 (1 in 14), gear of order 1 (3 in 14), a
+  step limit of 0.2 ns or 0.1 ns (none in 7, 2 and 4 times the points), 1 fF on every comparator
+  node (no better), the SR latch's stacks swapped (no better).
+- Fix: the rail and regulation decks place a breakpoint every 0.25 ns from 1 to 4 ns after each
+  rising clock edge (a PWL source into 1 Mohm). ngspice limits its step after a breakpoint, so
+  the step stays short while the latch decides. The comparator deck ran through all 16 runs, and
+  the rail decks that had stopped at 6.03 us (tt) and 5.48 us (ff_hot) ran through, with about a
+  quarter more time points. Two rail runs then stopped 4.2 and 5.3 ns after a falling clock edge
+  (ss_cold, and the crossing sf at 1.08 V and -20 C), each after 0.5 ns steps while the window
+  delay's slow RC node brought its inverter through its threshold. A second set of breakpoints,
+  every 0.25 ns from 4 to 8.5 ns after each falling edge, ran both through (a step limit of
+  0.25 ns did too, at a little more cost); the decks now take about 60 % more time points than
+  with no breakpoints.
+
+## Timestep too small with a resistive supply grid
+- Symptom: with the supply fed through 1 ohm of grid and nothing else, the reg bench at tt and
+  50 uA stopped with "Timestep too small" at 8.127 us, at the comparator's decision.
+- Tried: the comparator input bridge's delay 0.1 ns to 2 ns and 5 ns (the stop came at the same
+  time and row), all bridges at 0.3 ns (a stop at 2.877 us), the clock source resistance
+  removed (a stop at 5.227 us), the grid resistance removed (ran through).
+- Fix, first: the grid carries 200 pF of its decoupling at the rail's pins, as a chip's core
+  grid does, which ran that deck through. Later runs stopped in the same way with it (see above),
+  so the decoupling is a model of the grid and not the fix.
