@@ -254,6 +254,13 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
   every 0.25 ns from 4 to 8.5 ns after each falling edge, ran both through (a step limit of
   0.25 ns did too, at a little more cost); the decks now take about 60 % more time points than
   with no breakpoints.
+- Then, in a whole CI run of the drawn core, the regulation run at ss_cold and 5 uA stopped at
+  3.530 us, 4.6 ns after a rising edge, past the decision window's 4 ns: at ss_cold and -20 C
+  the latch can take that long near its trip point. The decision window now runs to 7 ns after
+  the rising edge (every 0.25 ns). That run went through (250.6 s against 238.2 s for 0.5 ns
+  spacing past 4 ns, which also went through; vout_mean_v 2.00649 V and eff_pct 30.72 % in
+  both), run by hand on the run folder of `signoff sim signoff/dogpump.toml reg --corner
+  ss_cold --at iload=5u`.
 
 ## Timestep too small with a resistive supply grid
 - Symptom: with the supply fed through 1 ohm of grid and nothing else, the reg bench at tt and
