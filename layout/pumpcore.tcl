@@ -287,16 +287,16 @@ proc bootsw {prefix gx ty0 nf l dnet enet hgnet phbnet ck2net capx cbw} {
     set s6g [pin ${prefix}s6 G]
     riser [lindex $s6g 0] [lindex $s6g 1] 0 [dict get $track $hgnet] ${prefix}s6
 
-    # C_B above, bottom plate A by Metal5, top plate B by TopMetal1
+    # C_B above, top plate A by TopMetal1, bottom plate B by Metal5
     set cy [expr {$ya + 1.3}]
     placeat ${prefix}cb cap_cmim [list w $cbw l $cbw] $capx $cy
     set xa [expr {$capx + 0.5 * ($cbw + 1.2)}]
-    stack $xa $ya 3 5
-    vwire metal5 $ya [expr {$cy + 1.0}] $xa 0.6
+    stack $xa $ya 3 6
+    vwire metal6 $ya [expr {$cy + 2.0}] $xa 1.64
     set x6 [expr {[lindex $s6d 0] - 0.5}]
     set xb [expr {max($capx + 1.5, $x6 + 0.5)}]
-    stack $xb $yb 3 6
-    vwire metal6 $yb [expr {$cy + 2.0}] $xb 1.64
+    stack $xb $yb 3 5
+    vwire metal5 $yb [expr {$cy + 1.0}] $xb 0.6
     hwire metal3 [expr {[lindex $s3d 0] - 0.5}] $xb $yb 0.42
     hwire metal4 $x6 $xb $yb 0.42
 

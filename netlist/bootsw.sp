@@ -4,9 +4,10 @@
 * W sets R_on (delivery window >= 4 R_on C at ss_cold), L = 0.6 um where gate to e passes 2.5 V
 XM   d a e d sg13_hv_nmos w={wm} l={lm} ng={nm}
 * r = C_B/(C_B + C_A,par) >= 0.96 against M's gate.
-* PLUS on B puts the bottom plate's substrate capacitance (about 8 fF) on A, where it lowers r by
-* under 1 %. On B it slows S3 at the end of the shot and cost 0.3 uA of the extracted core's output.
-XCB  b a cap_cmim w={cbw} l={cbw}
+* The bottom plate's substrate capacitance (about 8 fF) sits on B, where it slows S3 at the end of
+* the shot (0.3 uA of the extracted core's output). On A it lowered r, and M3's drive at ss_hot
+* fell below 0.97 V.
+XCB  a b cap_cmim w={cbw} l={cbw}
 * Vds up to 2vdd while off: L = 0.6 um, isolated well on ven
 XS1  a ck2 ven ven sg13_hv_nmos w=1u l=0.6u
 * As a shot ends the flying cap's bottom falls while M is still on, and M conducts back from e

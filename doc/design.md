@@ -75,7 +75,8 @@ stays off there, and at the slow corners both fire.
 Each shot ends with b2 falling while M3 is still on, so vout conducts back into n2 until S3 has
 pulled the bootstrap down. S3 is 6 um wide to keep that window short; at 1 um the drawn core lost
 8 % of its open-loop current to it. The bootstrap cap's bottom plate, which carries most of the
-cap's parasitic to the substrate, is placed on A.
+cap's parasitic to the substrate, is placed on B, because on A it lowers the boost ratio r and
+with it the end-of-transfer drive of M3, the switch with the highest input voltage.
 
 ## Layout of the core
 

@@ -168,6 +168,17 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
   bootstrap cap's bottom plate on A, and B's route shortened. The drawn core then gave 97.3 % of
   the schematic's current at tt (106.36 against 109.29 uA).
 
+## M3's gate drive under its row on the drawn core
+- Symptom: in the first whole run on the drawn core (commit 7d8be58), M3's bootstrap node
+  minus its output at the end of transfer (r2_m3_gate_drive, bootsw bench) was 0.9694 V at
+  ss_hot against at least 0.97 V; 0.9764 V at ss_cold.
+- Cause: the bootstrap cap's bottom plate, about 8 fF to the substrate, was on A (the fix for
+  backward conduction above). Capacitance on A that does not follow d lowers the boost ratio r,
+  and the loss (1 - r) times the input voltage is largest for M3, whose input n2 is near 2.9 V.
+- Fix: the bottom plate back on B, in the netlist and the layout. The bootsw bench then gave
+  0.9770 V at ss_hot and 0.9841 V at ss_cold, and the open-loop core current at tt went from
+  106.36 to 106.03 uA (signoff sim of bootsw at each corner, signoff run of pumpcore).
+
 ## Timestep too small at ss_hot and ff_hot
 - Symptom: in a whole `signoff run`, the regulation runs at ss_hot and ff_hot (50 uA) stopped
   with "Timestep too small ... cause unrecorded" at 8.8 us and 8.0 us.
