@@ -149,4 +149,4 @@ whole run named in the README; "open" items stand in signoff/pending.
      - The first shot came before the bypass had brought vout near vdd.
      - high
      - 16-clock hold with the bypass on.
-     - bypass_gap row; well_forward_bias row (open).
+     - bypass_gap row; well_forward_bias row.

@@ -35,64 +35,82 @@ sample and slice b with it while its strength state is set.
 ## Results
 
 All figures below come from one whole run, `bash .ci/run` (which calls `make test`: the
-measurement tests, then `signoff run signoff/dogpump.toml`) on a clean clone of commit 6aace17
-with an empty HOME, 8 cores: 10 min 54 s, 82.3 core-minutes of simulation. Its verdict was
+measurement tests, `signoff run signoff/pumpcore.toml`, then `signoff run
+signoff/dogpump.toml`) on a clean clone of commit 5e4d5c7 with an empty HOME, 8 cores: 15 min
+5 s, 105.3 core-minutes of simulation. pumpcore's verdict was **SIGNOFF PASS** and dogpump's
 **SIGNOFF OPEN**, exit 0: everything that failed stands in signoff/pending. Later commits change
-only the documentation, the reasons in signoff/pending and a comment. Every row ran on the **schematic** core: the core is not
-drawn yet, so the specification's "extracted core" rows (vout_mean, ripple, efficiency,
-efficiency_typ) are judged on the schematic, as its table allows until the core is drawn. The
-controller runs as RTL through d_cosim, so its cells are not yet counted in efficiency and
-supply current.
+only the documentation, the reasons in signoff/pending, and the place of the crossings' configuration (sweeps/, which CI does not run).
+
+Every rail bench (reg, ripple, rail, bootsw) runs the drawn pump core's extracted netlist
+(capacitance, from Magic), with the tub capacitance that no extraction brings added in the rail.
+The other blocks (non-overlap, drivers, divider, reference filter, comparator, output stage) are
+schematics with estimated wire loads, and the controller runs as RTL through d_cosim, so its
+kit cells are not yet counted in efficiency and supply current. signoff's table labels every
+dogpump row "on the schematic" because some blocks of each run are schematics; pumpcore's own
+rows are labelled "layout".
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| vout_mean, 5 uA | 1.92 to 2.08 V | 2.0056 | 2.0063 | 2.0047 | 2.0057 | met (schematic) |
-| vout_mean, 50 uA | 1.92 to 2.08 V | 1.9996 | 1.9999 | 1.9982 | 1.9983 | met (schematic) |
-| cmp_offset | -12 to 12 mV | -8.87 / +7.72 (mean -/+ 3 sigma, 50 samples) | - | - | - | met |
-| ripple | at most 60 mV | 39.17 | 36.35 | 32.45 | 41.28 | met (schematic) |
-| efficiency | at least 35 % | 43.43 | 49.04 | 47.38 | 38.02 | met (schematic) |
-| efficiency_typ (stretch) | at least 45 % | 43.43 | - | - | - | missed, gates nothing (pending) |
-| startup | at most 10 us | - | 4.409 | - | - | met |
-| overstress | at most 3.3 V | 2.848 | 2.597 | 2.598 | 3.107 | met |
-| supply_current | at most 360 uA | 191.8 | - | - | - | met |
+| vout_mean, 5 uA | 1.92 to 2.08 V | 2.0058 | 2.0065 | 2.0049 | 2.0067 | met (extracted core) |
+| vout_mean, 50 uA | 1.92 to 2.08 V | 2.0002 | 1.9996 | 1.9982 | 1.9969 | met (extracted core) |
+| cmp_offset | -12 to 12 mV | -8.88 / +7.72 (mean -/+ 3 sigma, 50 samples) | - | - | - | met |
+| ripple | at most 60 mV | 36.68 | 34.53 | 31.88 | 41.07 | met (extracted core) |
+| efficiency | at least 35 % | 42.42 | 45.52 | 44.76 | 37.14 | met (extracted core) |
+| efficiency_typ (stretch) | at least 45 % | 42.42 | - | - | - | missed, gates nothing (pending) |
+| startup | at most 10 us | - | 4.461 | - | - | met (extracted core) |
+| overstress | at most 3.3 V | 2.743 | 2.564 | 2.562 | 2.879 | met (extracted core) |
+| supply_current | at most 360 uA | 196.8 | - | - | - | met (extracted core) |
 | model_openloop | -5 to 5 % | - | - | - | - | not built yet (pending) |
 | model_mean | 1.92 to 2.08 V | - | - | - | - | not built yet (pending) |
-| r2_m1_gate_drive | at least 0.97 V | 1.187 | 1.062 | 1.065 | 1.310 | met |
-| r2_m2_gate_drive | at least 0.97 V | 1.145 | 1.031 | 1.012 | 1.237 | met |
-| r2_m3_gate_drive | at least 0.97 V | 1.109 | 0.994 | 0.986 | 1.224 | met |
-| r4_ck2_low, r4_ck2b_low | at least 95 % | 98.83 | 99.06 | 98.68 | 98.55 | met |
-| r4_ck2_high, r4_ck2b_high | at least 190 % | 193.7 | 194.0 | 193.8 | 193.4 | met |
-| dead_time | 1 to 2 ns | 1.242 | 1.617 | 1.894 | 1.087 | met |
-| window_delay | at least 4 ns | 4.626 | 5.406 | 6.782 | 4.397 | met |
-| pd_state | at most 50 mV | 0.0006 | 0.0006 | 0.0007 | 0.0052 | met |
-| lv_overstress | at most 1.45 V | 1.592 | 1.412 | 1.422 | 1.776 | missed (pending) |
-| well_forward_bias | at least -0.3 V | -0.390 | -0.213 | -0.240 | -0.265 | missed (pending) |
-| bypass_gap | at most 100 mV | 4.98 | 19.51 | 14.62 | 2.92 | met |
+| r2_m1_gate_drive | at least 0.97 V | 1.146 | 1.043 | 1.040 | 1.251 | met (extracted core) |
+| r2_m2_gate_drive | at least 0.97 V | 1.074 | 1.016 | 1.009 | 1.211 | met (extracted core) |
+| r2_m3_gate_drive | at least 0.97 V | 1.090 | 0.984 | 0.977 | 1.197 | met (extracted core) |
+| r4_ck2_low, r4_ck2b_low | at least 95 % | 98.82 | 99.05 | 98.68 | 98.54 | met (schematic) |
+| r4_ck2_high, r4_ck2b_high | at least 190 % | 193.7 | 194.0 | 193.8 | 193.5 | met (schematic) |
+| dead_time | 1 to 2 ns | 1.361 | 1.884 | 1.790 | 1.155 | met (schematic) |
+| window_delay | at least 4 ns | 4.670 | 5.920 | 5.492 | 4.332 | met (schematic) |
+| pd_state | at most 50 mV | 0.0005 | 0.0006 | 0.0007 | 0.0051 | met (schematic) |
+| lv_overstress | at most 1.45 V | 1.287 | 1.173 | 1.161 | 1.429 | met (extracted core) |
+| well_forward_bias | at least -0.3 V | -0.056 | -0.079 | -0.066 | -0.039 | met (extracted core) |
+| bypass_gap | at most 100 mV | 4.99 | 19.55 | 14.62 | 2.92 | met (extracted core) |
+| divider_ratio | -0.4 to 0.4 % | -0.235 / +0.219 (mean -/+ 3 sigma, 50 samples) | - | - | - | met (schematic) |
+| ctrl_supply | at most 5 uA | 4.131 | - | - | - | met (kit cells, schematic) |
 | logic_failures | at most 0 cases | 0 (one run: no corner bears on the RTL) | - | - | - | met |
+
+pumpcore's own configuration (signoff/pumpcore.toml, kind analog) on the drawn core: drc
+clean (the kit's main and maximal KLayout decks), lvs match, area 32557 um^2 (288.5 x 112.9 um).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| core_current (open-loop output current at 2.0 V, both slices every clock) | at least 55 uA | 106.03 | 72.83 | 73.15 | 140.28 | met (layout) |
+| ring_check (tub rings and p-wells against the bulks of the extracted devices) | at most 0 | 0 (one run: no corner bears on it) | - | - | - | met (layout) |
+
+Planted faults, each a patch under tests/faults/ applied to a copy: wrong_ring (a tub ring on
+the wrong net) fails ring_check; short_dead_time (the non-overlap delay cut short) fails
+dead_time; shot_after_high (the controller fires after a high sample) fails logic_failures.
+All three were caught in the run.
 
 Other figures of the same run, from the run folders' logs:
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| reg shots in 200 clocks, 50 uA / 5 uA | 180 / 21 | 252 / 27 | 262 / 29 | 137 / 17 |
-| reg q_shot_pc (load charge a shot), 50 uA | 2.778 | 1.984 | 1.908 | 3.650 |
-| reg idd_skip_ua (clocks with no shot), 50 uA | 10.09 | 8.40 | 9.34 | 13.59 |
-| reg idd_ua, 5 uA | 30.54 | 26.93 | 28.78 | 35.96 |
-| rail idd_pd_ua (power-down) | 0.303 | 0.173 | 0.508 | 0.867 |
-| rail t_settle_us | 2.857 | 4.409 | 4.559 | 2.156 |
+| reg shots in 200 clocks, 50 uA / 5 uA | 172 / 20 | 252 / 28 | 256 / 29 | 130 / 16 |
+| reg q_shot_pc (load charge a shot), 50 uA | 2.907 | 1.984 | 1.953 | 3.846 |
+| reg idd_skip_ua (clocks with no shot), 50 uA | 11.16 | 9.34 | 9.86 | 15.59 |
+| reg idd_ua, 5 uA | 32.15 | 30.25 | 31.53 | 38.18 |
+| reg eff_pct, 5 uA | 26.02 | 30.72 | 29.45 | 19.92 |
+| rail idd_pd_ua (power-down) | 0.292 | 0.108 | 0.494 | 0.791 |
+| rail t_settle_us | 2.808 | 4.461 | 4.460 | 2.106 |
+| ctrlpower tcq_ns (clock to shot, kit cells) | 0.312 | - | - | - |
 
 Efficiency and supply current are read from the supply charge and energy that the simulator
-itself integrates (two 1 nF integrators in the reg deck). The first cut's figures came from a
-trapezoid mean of the sampled supply current, which read about 0.8 % low at the bench's step
-limit, so its efficiencies were about 0.5 to 0.9 points higher (doc/failures.md). Design targets
-still open beside the rows: comparator current 5.8 uA against a 5 uA budget and its kickback
-23 mV peak to peak (common-mode within 0.3 mV) against 6 mV; overstress 3.107 V at ff_hot
-against the 3.1 V budget (the row is 3.3 V); efficiency 38.0 % at ff_hot against the 40 % design
-target.
+itself integrates (two 1 nF integrators in the reg deck). Design targets still open beside the
+rows: efficiency 37.1 % at ff_hot against the 40 % design target, and the comparator's current
+(about 5.8 uA at tt) against its 5 uA budget.
 
 ![rail at tt: start-up, load steps, power-down](doc/rail_typ.png)
 
-The plot is benches/plot_rail.py on that run's rail bench at tt (`make typ` redraws it).
+The plot is benches/plot_rail.py on the rail bench at tt (`make typ` redraws it).
 
 ### Run time
 
@@ -101,20 +119,26 @@ core; the eight cores ran eight at a time):
 
 | bench | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| boost2x | 4 | 0.5 | 0.15 |
-| bootsw | 4 | 2.5 | 0.65 |
-| nonoverlap | 4 | 3.4 | 0.93 |
-| offset | 50 | 5.7 | 0.16 |
-| rail | 4 | 20.6 | 5.35 |
-| reg | 8 | 31.5 | 4.83 |
-| ripple | 4 | 18.1 | 4.65 |
-| all | 78 | 82.3 | |
+| pumpcore/corecurrent | 4 | 0.5 | 0.14 |
+| boost2x | 4 | 0.2 | 0.06 |
+| bootsw | 4 | 2.1 | 0.60 |
+| ctrlpower | 1 | 1.7 | 1.74 |
+| divratio | 50 | 0.1 | 0.00 |
+| nonoverlap | 4 | 2.3 | 0.62 |
+| offset | 50 | 4.8 | 0.10 |
+| rail | 4 | 26.7 | 7.09 |
+| reg | 8 | 42.1 | 6.03 |
+| ripple | 4 | 22.1 | 5.92 |
+| planted faults | 7 | 2.5 | 0.55 |
+| all | 140 | 105.3 | |
 
-On two cores this is about 41 minutes of simulation, within CI's 120. The simulator runs with
+On two cores this is about 53 minutes of simulation, within CI's 120. The simulator runs with
 gear integration, reltol 1e-3 and `set xtrtol=7`, which keeps the default trtol that the
-controller's XSPICE devices would otherwise cut to 1 for the whole circuit. A regulation run at
-50 uA still takes 4.4-4.8 minutes against the 3 minutes that the plan gives it (pending:
-runtime, with the attempts).
+controller's XSPICE devices would otherwise cut to 1 for the whole circuit. The rail and
+regulation decks also place breakpoints where the circuit switches fast (doc/failures.md), which
+costs about 60 % more time points than none but keeps ngspice from stopping with "timestep too
+small". A regulation run takes 4.7-6.0 minutes against the 3 minutes that the run-time budget gives
+it (pending: runtime, with the attempts).
 
 ## Set-up and use
 
@@ -130,7 +154,10 @@ Other targets:
 |---|---|
 | `make measure-tests` | the tests of the project's own measurement scripts (rawfile.py, rail_post.py, reg_post.py) on synthetic raw files |
 | `make corners` | every bench at each corner (tt, ss_cold, ss_hot, ff_hot), then the comparator's 50-sample mismatch run |
-| `make core` | not built yet: will draw the core in Magic and run `signoff run` |
+| `make layout` | draws the pump core in Magic (layout/pumpcore.tcl) into build/layout/pumpcore.gds |
+| `make core` | draws the core and runs `signoff run signoff/pumpcore.toml` (drc, lvs, extraction, its own rows) |
+| `make picture` | redraws doc/pumpcore_layout.png from the GDS (KLayout's Python module) |
+| `make ctrl-cells` | synthesises rtl/ctrl.sv to the kit's cells (Yosys), writes netlist/ctrl_cells.sp and reruns the logic testbench on the mapped netlist |
 | `make vi` | not built yet: the open-loop output against load |
 | `make model` | not built yet: fits the model and prints its agreement with the transistors |
 
@@ -140,6 +167,7 @@ packages it imports (numpy, matplotlib) when they are absent.
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool on PATH (`signoff help`). `make test` runs
+`signoff run signoff/pumpcore.toml` (the drawn core: drc, lvs, extraction and its own rows) and
 `signoff run signoff/dogpump.toml`, which judges the specification's rows (the locked
 signoff/dogpump.limits.toml) and the project's own rows (signoff/dogpump.toml) on fresh
 simulations at every corner. Its last line is the verdict: only **SIGNOFF PASS** is signed off.
@@ -161,6 +189,10 @@ While designing, run one bench at one corner:
 | boost2x | benches/boost2x.sp | 2vdd clock levels after 20 clocks from 0 V |
 | nonoverlap | benches/nonoverlap.sp | dead time, window delay, pd state |
 | logic | tests/run_logic.sh, tests/ctrl_tb.sv, tests/cases/ | failures of the controller's self-checking testbench |
+| divratio | benches/divratio.sp | ratio_err_pct, the divider's ratio against one half, one mismatch sample (50 fixed seeds) |
+| ctrlpower | benches/ctrlpower.sp | idd_ua, idd_pd_ua and tcq_ns of the controller's kit cells (netlist/ctrl_cells.sp) |
+| corecurrent (pumpcore) | benches/corecurrent.sp | iout_ua, the extracted core's open-loop output current at 2.0 V |
+| ringcheck (pumpcore) | layout/ringcheck.py | ring_mismatches, tub rings and p-wells on the GDS against the bulks of the extracted devices |
 
 ## Verification
 
@@ -174,10 +206,16 @@ garbled raw files, which must fail. They run first in `make test`.
 The specification asks for two kit rules (LU.b, the substrate ties within 20 um of N+ outside a
 well, and the wide-metal spacing) to be measured in a script of the project's own. Both are part
 of the kit's KLayout decks that signoff's drc runs (the main deck and the maximal deck), and the
-project writes no check that signoff makes, so that script is not written. No layout exists yet
-for either deck to run on.
+project writes no check that signoff makes, so that script is not written. Both decks run on the
+drawn core in pumpcore's drc and pass.
+
+Crossings of the ranges beyond the four corners (slow and cold at both supply ends, fast and hot
+at low supply, sf, fs, and the passives at the extreme opposite to the transistors) ran once
+outside CI with sweeps/crossings.toml; doc/design.md, section Crossings, has the commands and the
+results.
 
 ## Documentation
 
-doc/design_review.rst lists every design-review finding with its failing case, severity, fix and
+doc/design.md is the design reference (ports, operation, the pump core and its layout, the
+controller, sensing, the output stage, crossings). doc/design_review.rst lists every design-review finding with its failing case, severity, fix and
 the test or run that covers it; doc/failures.md keeps each design failure met on the way.

@@ -152,8 +152,8 @@ An earlier PMOS bypass with a switched n-well stalled the start-up (Design failu
 
 Beyond the four sign-off corners, each block's bench ran once at nine more crossings of the
 ranges, outside CI, on commit cb7bbc4 with the drawn core:
-`signoff sim signoff/crossings.toml BENCH --corner CROSSING` (reg with `--at iload=50u`).
-signoff/crossings.toml holds the crossings. sf and fs use the kit's typical passives; the
+`signoff sim sweeps/crossings.toml BENCH --corner CROSSING` (reg with `--at iload=50u`).
+sweeps/crossings.toml holds the crossings. sf and fs use the kit's typical passives; the
 last two put rhigh and the MIM at the extreme opposite to the transistors'.
 
 | crossing | process, vdd, temp | overstress V | lv_overstress V | well min V | startup us | bypass gap mV | vout_mean V (50 uA) | efficiency % | dead time ns | window ns | M3 A - E V | ck2 high % |
@@ -161,7 +161,7 @@ last two put rhigh and the MIM at the extreme opposite to the transistors'.
 | ss_cold_hi | ss, 1.32, -20 | 2.917 | 1.430 | -0.070 | 2.36 | 4.4 | 2.0018 | 39.18 | 1.385 | 4.694 | 1.207 | 193.3 |
 | ff_hot_lo | ff, 1.08, 85 | 2.570 | 1.158 | -0.043 | 3.51 | 5.7 | 1.9982 | 44.53 | 1.315 | 4.587 | 0.970 | 194.0 |
 | ff_cold_hi | ff, 1.32, -20 | 2.919 | 1.430 | -0.050 | 2.11 | 2.2 | 1.9972 | 38.46 | 1.133 | 4.240 | 1.194 | 193.5 |
-| sf_cold_lo | sf, 1.08, -20 | see below | | | | | 1.9989 | 45.97 | 1.536 | 4.714 | 0.980 | 194.3 |
+| sf_cold_lo | sf, 1.08, -20 | 2.566 | 1.171 | -0.067 | 3.81 | 12.4 | 1.9989 | 45.97 | 1.536 | 4.714 | 0.980 | 194.3 |
 | sf_hot_hi | sf, 1.32, 85 | 2.878 | 1.416 | -0.045 | 2.21 | 4.3 | 1.9998 | 38.18 | 1.216 | 4.208 | 1.195 | 193.5 |
 | fs_cold_lo | fs, 1.08, -20 | 2.566 | 1.166 | -0.070 | 3.91 | 6.7 | 1.9987 | 45.36 | 1.644 | 5.465 | 0.972 | 194.0 |
 | fs_hot_hi | fs, 1.32, 85 | 2.875 | 1.424 | -0.047 | 2.21 | 3.4 | 2.0000 | 38.19 | 1.334 | 4.882 | 1.187 | 193.3 |
@@ -169,8 +169,11 @@ last two put rhigh and the MIM at the extreme opposite to the transistors'.
 | ff_hot_rc | ff, 1.32, 85, rhigh high, MIM low | 2.876 | 1.426 | -0.040 | 2.41 | 3.2 | 2.0009 | 36.77 | 1.196 | 4.486 | 1.170 | 192.7 |
 
 Every row holds at every crossing. The thinnest margins are lv_overstress at high supply
-(1.430 V against 1.45 V, in the comparator as pd stops its clock), M3's gate drive at low supply (0.970 V against
-0.97 V at ff_hot_lo) and efficiency at ff_hot_rc (36.8 % against 35 %). The rail run at
-sf_cold_lo stopped with "timestep too small" 4.2 ns after a falling clock edge, which led to the
-second set of breakpoints in the rail and regulation decks (Design failures met on the way,
-"Timestep too small at the comparator's decision, again").
+(1.430 V against 1.45 V, in the comparator as pd stops its clock), M3's gate drive at low supply
+and efficiency at ff_hot_rc (36.8 % against 35 %). The M3 column is from the core with the
+bootstrap cap's bottom plate on A; with it on B (commit 5e4d5c7) the bootsw bench gave 0.981 V at
+ff_hot_lo, 0.979 V at fs_cold_lo and 0.987 V at sf_cold_lo. The rail run at
+sf_cold_lo first stopped with "timestep too small" 4.2 ns after a falling clock edge, which led
+to the second set of breakpoints in the rail and regulation decks (Design failures met on the way,
+"Timestep too small at the comparator's decision, again"); its row is the rerun with them, on
+commit 0b88a9a.
