@@ -4,8 +4,8 @@
 #   make test     what CI runs: the measurement tests, the drawn core, both signoff runs, the pending list
 #   make layout   draw the core into build/layout (make picture redraws its PNG in doc/)
 #   make core     draw the core and sign it off on its own
-#   make vi       open-loop output against load        (not built yet)
-#   make model    fit the model against the transistors (not built yet)
+#   make vi       open-loop output against load, transistors and model
+#   make model    fit the model at each corner and print its agreement with the transistors
 SHELL   := /bin/bash
 CONFIG  := signoff/dogpump.toml
 CORE    := signoff/pumpcore.toml
@@ -18,7 +18,8 @@ PYTHON  ?= python3
 tools:
 	@test -n "$$PDK_ROOT" || { echo "dogpump: PDK_ROOT is not set (the IHP SG13G2 kit lives under it)"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "dogpump: no ihp-sg13g2 kit under PDK_ROOT=$$PDK_ROOT"; exit 1; }
-	@for t in signoff ngspice iverilog vvp magic $(PYTHON); do \
+	@test -d "$$FLOW_HOME/platforms/ihp-sg13g2" || { echo "dogpump: no OpenROAD flow with ihp-sg13g2 under FLOW_HOME=$$FLOW_HOME"; exit 1; }
+	@for t in signoff ngspice iverilog vvp magic yosys openroad $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "dogpump: missing tool: $$t"; exit 1; }; done
 
 # The controller for ngspice's d_cosim (Icarus); a build product, never committed.
@@ -40,6 +41,7 @@ deps:
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
+	@$(PYTHON) -c "import cocotb_tools.runner" 2>/dev/null || $(PYTHON) -m pip install --quiet "cocotb>=2.0,<3"
 
 typ: tools deps build/ctrl.vvp layout
 	signoff sim $(CONFIG) rail --corner tt
@@ -52,7 +54,7 @@ corners: tools build/ctrl.vvp layout
 
 # the project's own measurement scripts against synthetic raw files
 measure-tests: deps
-	$(PYTHON) -m unittest tests/test_measure.py
+	$(PYTHON) -m unittest tests/test_measure.py tests/test_model.py tests/test_blocks.py
 
 test: tools deps build/ctrl.vvp measure-tests layout
 	@rc=0; signoff run $(CORE) || rc=$$?; signoff run $(CONFIG) || rc=$$?; \
@@ -70,6 +72,14 @@ picture: layout
 
 core: tools layout
 	signoff run $(CORE)
+
+vi: tools deps layout
+	signoff sim sweeps/vi.toml vi --corner tt --out build/vi
+	cp build/vi/spec/vi/tt/vi.png doc/vi.png
+
+model: tools deps build/ctrl.vvp layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot --out build/model
+	$(PYTHON) model/report.py build/model doc/model.png
 
 vi model:
 	@echo "dogpump: make $@ is not built yet (see signoff/pending)"; exit 1

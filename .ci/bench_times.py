@@ -1,9 +1,3 @@
-"""Prints the time of every simulation of a signoff run, summed by bench, in core-minutes.
-
-Each run folder holds run.log.cmd, written as the run starts, and run.log, written as it ends,
-so the two modification times bound the run. A post script's own log (post.log, a few seconds
-a run) is not counted. One run is one ngspice or command process on one core.
-"""
 import collections
 import os
 import sys
@@ -17,13 +11,16 @@ def main():
             sys.exit(f"bench_times: no run folder {top}")
         config = os.path.basename(top.rstrip("/"))
         for folder, _, files in os.walk(top):
-            if "run.log.cmd" not in files or "run.log" not in files:
+            # a deck's run writes run.log, a command bench's command.log
+            logs = [name for name in ("run.log", "command.log") if name in files and name + ".cmd" in files]
+            if not logs:
                 continue
+            log = logs[0]
             # a run folder is .../BENCH/RUN: spec/BENCH/RUN for the rows, longer for the faults
             bench = os.path.dirname(os.path.relpath(folder, top))
             bench = bench[len("spec/"):] if bench.startswith("spec/") else bench
-            start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
-            end = os.path.getmtime(os.path.join(folder, "run.log"))
+            start = os.path.getmtime(os.path.join(folder, log + ".cmd"))
+            end = os.path.getmtime(os.path.join(folder, log))
             seconds[f"{config}/{bench}"].append(end - start)
     if not seconds:
         sys.exit(f"bench_times: no run under {' '.join(tops)}")

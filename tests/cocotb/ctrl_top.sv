@@ -1,0 +1,16 @@
+`timescale 1ns/1ps
+module ctrl_top (
+  input  logic clk,
+  input  logic pd,
+  input  logic cmp,
+  output logic shot_a,
+  output logic shot_b,
+  output logic ready,
+  output logic byp
+);
+
+  // the rail stops the controller's clock in pd
+  wire ckc = clk && !pd;
+  ctrl dut (.clk(ckc), .pd, .cmp, .shot_a, .shot_b, .ready, .byp);
+
+endmodule

@@ -127,6 +127,24 @@ sample flags) are clocked every cycle.
 Synthesis (`make ctrl-cells`, Yosys with the kit's typical Liberty) gives 56 cells, 19 of them
 sg13g2_dfrbpq_1. The ctrlpower bench runs that netlist in the kit's transistor models.
 
+The controller also goes through the kit's stock OpenROAD flow (flow/run.sh, the flow bench):
+synthesis, placement, clock tree and routing on a 129 um die at 15 % utilisation, the width that
+the platform's TopMetal2 power straps need. The routed design is timed at the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate on cells and nets, on
+the routes' extracted parasitics (the kit has one RCX rule set, so both corners share nominal RC).
+The constraints ask every output within 3 ns of the falling clock edge, because delivery opens
+4 ns after it.
+
+Besides the logic bench (tests/ctrl_tb.sv and the cases in tests/cases/), two benches check the
+RTL. The reset test (tests/reset_tb.sv) applies pd pulses from 10 ps to 500 ns at eleven points
+of the clock, in the synchroniser, the hold, sampling and after ready, with cmp unknown,
+floating or toggling, and fails on any unknown output from the first clock edge after pd, on any
+output set while pd is high, and on a restart without byp and then ready. The cocotb bench
+(tests/cocotb/) closes the loop through the model's rail at each corner's measured parameters and
+checks regulation at 5 and 50 uA with the offset at -12 and +12 mV, the strength state, ready
+exactly eight clocks after the first used high sample, pd in mid-run, and that no shot follows
+a high sample.
+
 ## Sensing
 
 | block | contents | sizing |
@@ -147,6 +165,42 @@ move every resistance together. Its ratio under mismatch is a row of its own (di
 | gate refresh and switch | hv PMOS pair, n-well on the boosted node | the refresh device is off while the gate is boosted |
 
 An earlier PMOS bypass with a switched n-well stalled the start-up (Design failures met on the way, "Start-up stalled at vout = vdd").
+
+## Model
+
+model/pump.py predicts the rail from block figures. Its parameters come from block runs at
+each corner (model/blocks.py with the decks in benches/model/), made on the same netlists as the
+rail, so the drawn core's extracted netlist is what it measures:
+
+| parameter | block run |
+|---|---|
+| C, Cs of n1 and n2 | ac at 10 MHz into slice a's top nodes, every switch in refresh, at both sides of the bottom-plate step |
+| Vphi of each bottom plate | the drivers' swing under their load, in the open-loop run |
+| Ron of M1, M2, M3 | each switch as drawn, at the end-of-transfer gate drive of the open-loop run, 5 mV across it |
+| t_shot, t_idle | the conduction windows of p2 and of p1 in a shot's clock |
+| qb2, qb3 | charge that S6 takes from the switch's input every shot, through a probe in S3's source |
+| offset, delay | the comparator with the rail's source impedances, no mismatch, 2 mV of overdrive |
+| ratio | the divider at 2.0 V |
+| Cout | the 100 pF load, the reservoir and the divider at 2.0 V |
+| q_ovh | supply charge a slice shot beyond 3 times its output charge, open loop at 2.0 V |
+| i_fixed | clock path, comparator, divider (its current from vout counted three times) and the controller's kit cells in a clock with no shot |
+
+Each stage of a slice steps its top plate by dV = Vphi C/(C + Cs) - q/((C + Cs)(1 - eps)), where q
+is the stage's charge a shot (the load's share plus the bootstrap charges that the later switches
+take from it) and eps the share of a transfer left when its window closes,
+exp(-t/(Ron Ceq)). The open-loop output is vdd + dV1 + dV2. Regulation is simulated clock by
+clock: the comparator decides at the rising edge on the output at that time (a decision slower
+than half a clock misses the sample), the controller's rules pick the slices, each firing slice
+shares charge through its three switches, and the load drains Cout through the whole clock. The
+efficiency counts 3 times the load current, q_ovh a slice shot and i_fixed. The ripple under
+supply noise runs the same loop with a 50 mV, 1 MHz square wave on vdd.
+
+The model bench compares the open-loop output at 50 uA with the transistors' (the open-loop deck:
+pump core, drivers and non-overlap, vout forced at points that bracket 50 uA), and gives the
+regulated mean at 5, 20 and 50 uA with the comparator's offset at -12 and +12 mV, the bound that
+cmp_offset holds. `make model` runs it at every corner, prints the agreement table and draws
+doc/model.png; `make vi` draws doc/vi.png, the open-loop curve from vdd to 3.3 V against the
+model. Both are characterisation: at the fast corner the open-loop output passes 3 V.
 
 ## Crossings
 

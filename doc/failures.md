@@ -282,3 +282,55 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
 - Fix, first: the grid carries 200 pF of its decoupling at the rail's pins, as a chip's core
   grid does, which ran that deck through. Later runs stopped in the same way with it (see above),
   so the decoupling is a model of the grid and not the fix.
+
+## Model's open-loop runs started from 0 V
+- Symptom: the supply current of the model's open-loop deck was still moving in its last clocks.
+- Cause: from all nodes at 0 V the 2vdd generators take up to 20 clocks to reach their levels.
+- Fix: initial conditions on the top plates, bootstrap nodes and 2vdd clocks near their running
+  levels. The output current then settles in 3 clocks and the supply current within 0.1 % by
+  clock 8; a 30-clock run gave the same figures as the 12-clock deck.
+
+## Model's 50 uA point interpolated over 0.8 V
+- Symptom: the two open-loop points around 50 uA lay 0.81 V apart, so the interpolated output
+  carried the curve's bend.
+- Cause: the first guess used 1.3 times the ideal output resistance and went to 3.10 V (23.9 uA),
+  and the third point landed on the same side.
+- Fix: the first guess uses the ideal 1/(f C); the next point lies 30 mV past the secant's
+  estimate, on the far side. The bracket is 58-93 mV wide at every corner.
+
+## AC measures of the model's capacitance decks
+- Symptom: "no such variable" and "indexing a scalar" in the capacitance deck.
+- Cause: each ac analysis opens a new plot, so the previous one's vectors are out of reach, and a
+  one-point result is a scalar.
+- Fix: each value is printed right after its own analysis, without an index.
+
+## Reset test failed while pd was high
+- Symptom: 30 of the reset test's scenarios saw outputs still set while pd was high.
+- Cause: pd rose in the same time step as the clock's falling edge, and the testbench checked
+  inside that step, before the asynchronous reset had propagated. The RTL was right.
+- Fix: every check waits 1 ps.
+
+## Flow: timing commands of this OpenROAD
+- Symptom: the flow's timing script stopped on `sta::worst_slack_corner`; reading the
+  clock-to-output delay from path properties crashed OpenROAD (signal 11) on
+  `endpoint_clock_pin`; `with_output_to_variable` returned an empty string.
+- Cause: this OpenSTA names corners as scenes and has no such command; the property is not
+  supported; the helper runs its body in its own proc, where the loop variable is not visible.
+- Fix: `sta::worst_slack -corner C -max/-min`, the delay read from `report_checks -format json`
+  against the clock's waveform, and `sta::redirect_string_begin/end`.
+
+## Flow: power grid at 40 % utilisation
+- Symptom: pdn stopped with PDN-0185.
+- Cause: at 40 % the core is about 53 um wide, too narrow for the platform's TopMetal2 straps
+  (40 um of strap at a 13.6 um offset).
+- Fix: CORE_UTILIZATION = 15, a 129 um die.
+
+## Controller's kit cells in the regulation bench
+- Symptom: the reg bench at tt and 50 uA with the controller as netlist/ctrl_cells.sp did not
+  finish within the bench's 30 minutes; run by hand it took 1957 s at tt and 2121 s at ff_hot,
+  against 304 and 328 s with the RTL.
+- Cause: 848 kit transistors beside the rail's 223. The time points rose only 1-2 %, but
+  ngspice evaluates every OSDI device at every Newton iteration, so an iteration cost 5.6 times
+  as much. A flop that does not switch costs as much as one that does.
+- Fix: none within the run-time budget yet; the regulation runs keep the RTL, and the figures
+  with the cells stand in signoff/pending (ctrl_cells_power).
