@@ -81,8 +81,5 @@ model: tools deps build/ctrl.vvp layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot --out build/model
 	$(PYTHON) model/report.py build/model doc/model.png
 
-vi model:
-	@echo "dogpump: make $@ is not built yet (see signoff/pending)"; exit 1
-
 clean:
 	rm -rf build

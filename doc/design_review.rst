@@ -64,14 +64,16 @@ whole run named in the README; "open" items stand in signoff/pending.
        at 5 uA, n2 near 3.1 V at ff_hot.
      - high
      - shot_b = low and strong; no shot after a high sample.
-     - logic case ctrl_random (reference model every clock); rail bench overstress row.
+     - logic case ctrl_random (reference model every clock); cocotb bench on the model's
+       plant at every corner; rail bench overstress row.
    * - R8
      - pd left bootstraps on, so vdd leaked into the discharged output; a stale latch result
        could raise ready with vout near 0.
      - medium
      - pd releases every bootstrap and holds every switch off; the first sample after enable is
        ignored.
-     - logic case ctrl_stale; pd_state row (nonoverlap); rail bench idd_pd_ua.
+     - logic case ctrl_stale; reset test (pd pulses of every length and phase); pd_state row
+       (nonoverlap); rail bench idd_pd_ua.
    * - R9
      - Overheads budgeted in uA at ff_hot only, without the charge each boost takes from D;
        the 45 % stretch fell to 40-44 %.
@@ -84,7 +86,8 @@ whole run named in the README; "open" items stand in signoff/pending.
      - medium
      - Those benches hold pump and drivers only, with vout forced or loaded, as
        characterisation.
-     - bootsw bench holds vout at 2.0 V; the vi and model benches are open.
+     - bootsw bench holds vout at 2.0 V; the model bench's open-loop deck and make vi hold
+       pump core, drivers and non-overlap only, vout forced (benches/model/openloop.sp).
    * - R11
      - Run time of about 230 core-minutes would pass CI's 120 minutes on two cores.
      - high
@@ -97,16 +100,18 @@ whole run named in the README; "open" items stand in signoff/pending.
      - Controller clocked from the pd-gated clock, start-up flops clock-gated once ready,
        its current measured early; 40 % design target at ff_hot.
      - ctrl_supply row (ctrlpower bench, the controller's kit cells at tt, 5 uA); efficiency
-       row on the extracted core; idd_pd_ua of the rail bench. Open: the reg bench still runs
-       the controller as RTL (pending: ctrl_cells_power).
+       row on the extracted core; idd_pd_ua of the rail bench; the model bench's i_fixed counts
+       the cells. Open: the reg bench still runs the controller as RTL, because the cells made a
+       run 6.5 times longer (by hand with the cells: 41.5 % at tt, 36.0 % at ff_hot; pending:
+       ctrl_cells_power).
    * - R13
      - The extracted core, the model's block runs, the flow and the controller's cells reach
        275-435 core-minutes.
      - high
      - xtrtol = 7, a shorter rail timeline, cocotb inside the model bench, the controller's
        cells only where they are counted, per-bench times printed.
-     - .ci/run's run time and per-bench table, with the drawn core and the controller's cells
-       (ctrlpower at tt only); the model and the flow are not built yet.
+     - .ci/run's run time and per-bench table: 116.5 core-minutes with the drawn core, the
+       model at four corners, the flow and the planted faults (README's run).
    * - R14
      - Magic's deck has no device for the isolated tub, so a ring on the wrong net passes lvs
        and clamps n1 on silicon; the tub capacitance is never extracted.
@@ -129,7 +134,9 @@ whole run named in the README; "open" items stand in signoff/pending.
      - medium
      - The model's fault breaks an assumption the fit cannot absorb; a bootstrap charge term
        from the bootsw run; the capacitor fault aims at pumpcore's own row.
-     - open: model_openloop. No capacitor fault is planted: with one C1 unit open in each slice
+     - model_openloop met at every corner (-0.24 to +0.19 %); planted fault weak_p2b_buffer
+       (switches turn off after the plates move) fails it at tt, ss_cold and ss_hot. No capacitor
+       fault is planted: with one C1 unit open in each slice
        (both slices share one netlist) the schematic's open-loop current fell from 109.3 to
        88.7 uA at tt and from 76.5 to 63.2 uA at ss_hot, still above core_current's 55 uA. The
        circuit fault planted instead is short_dead_time (nonoverlap).
@@ -144,7 +151,8 @@ whole run named in the README; "open" items stand in signoff/pending.
      - Delivery opens at least 4 ns after clk falls; the controller's outputs carry 3 ns in
        d_cosim, the limit its flow must hold.
      - window_delay row, measured from ckc, the controller's clock; ctrlpower prints the
-       kit cells' clock-to-shot delay (tcq_ns); the flow's check is open.
+       kit cells' clock-to-shot delay (tcq_ns); flow rows shot_a_delay and shot_b_delay (1.09
+       and 1.03 ns at the slow corner, routed).
    * - S3
      - The first shot came before the bypass had brought vout near vdd.
      - high

@@ -14,6 +14,9 @@ OFFSET_BOUND = 0.012
 def collect(top):
     runs = {}
     for path in glob.glob(os.path.join(top, "**", "params.json"), recursive=True):
+        # a planted fault's runs lie under faults/ in a signoff run folder
+        if f"{os.sep}faults{os.sep}" in path:
+            continue
         with open(path) as handle:
             raw = json.load(handle)
         runs[raw["corner"]] = (raw, pump.load(path))

@@ -35,11 +35,13 @@ sample and slice b with it while its strength state is set.
 ## Results
 
 All figures below come from one whole run, `bash .ci/run` (which calls `make test`: the
-measurement tests, `signoff run signoff/pumpcore.toml`, then `signoff run
-signoff/dogpump.toml`) on a clean clone of commit 5e4d5c7 with an empty HOME, 8 cores: 15 min
-5 s, 105.3 core-minutes of simulation. pumpcore's verdict was **SIGNOFF PASS** and dogpump's
-**SIGNOFF OPEN**, exit 0: everything that failed stands in signoff/pending. Later commits change
-only the documentation, the reasons in signoff/pending, and the place of the crossings' configuration (sweeps/, which CI does not run).
+measurement and model tests, `signoff run signoff/pumpcore.toml`, then `signoff run
+signoff/dogpump.toml`) on a clean clone of commit d7c251e with an empty HOME, 8 cores: 17 min
+51 s, 116.5 core-minutes. Both verdicts were **SIGNOFF PASS**, exit 0. Items still open stand in
+signoff/pending (the stretch row, which gates nothing, the controller's kit cells in the
+regulation benches, run time shares, and the tub rings that lvs cannot compare). Later commits
+change only the documentation, the plots, model/report.py (it skipped a planted fault's runs
+wrongly) and the Makefile (stale targets that overrode `make vi` and `make model`).
 
 Every rail bench (reg, ripple, rail, bootsw) runs the drawn pump core's extracted netlist
 (capacitance, from Magic), with the tub capacitance that no extraction brings added in the rail.
@@ -60,8 +62,8 @@ rows are labelled "layout".
 | startup | at most 10 us | - | 4.461 | - | - | met (extracted core) |
 | overstress | at most 3.3 V | 2.743 | 2.564 | 2.562 | 2.879 | met (extracted core) |
 | supply_current | at most 360 uA | 196.8 | - | - | - | met (extracted core) |
-| model_openloop | -5 to 5 % | - | - | - | - | not built yet (pending) |
-| model_mean | 1.92 to 2.08 V | - | - | - | - | not built yet (pending) |
+| model_openloop | -5 to 5 % | -0.16 | -0.24 | +0.19 | +0.12 | met (model against transistors, extracted core) |
+| model_mean (5, 20, 50 uA; offset -12/+12 mV) | 1.92 to 2.08 V | 1.9734-2.0284 | 1.9707-2.0266 | 1.9708-2.0266 | 1.9710-2.0303 | met (model) |
 | r2_m1_gate_drive | at least 0.97 V | 1.146 | 1.043 | 1.040 | 1.251 | met (extracted core) |
 | r2_m2_gate_drive | at least 0.97 V | 1.074 | 1.016 | 1.009 | 1.211 | met (extracted core) |
 | r2_m3_gate_drive | at least 0.97 V | 1.090 | 0.984 | 0.977 | 1.197 | met (extracted core) |
@@ -75,7 +77,13 @@ rows are labelled "layout".
 | bypass_gap | at most 100 mV | 4.99 | 19.55 | 14.62 | 2.92 | met (extracted core) |
 | divider_ratio | -0.4 to 0.4 % | -0.235 / +0.219 (mean -/+ 3 sigma, 50 samples) | - | - | - | met (schematic) |
 | ctrl_supply | at most 5 uA | 4.131 | - | - | - | met (kit cells, schematic) |
-| logic_failures | at most 0 cases | 0 (one run: no corner bears on the RTL) | - | - | - | met |
+| logic_failures | at most 0 cases | 0 (no corner bears on the RTL) | - | - | - | met |
+| cocotb_failures | at most 0 checks | 0 | 0 | 0 | 0 | met (RTL on the model's plant) |
+| reset_failures | at most 0 checks | 0 (no corner bears on the RTL) | - | - | - | met |
+| flow_drc | at most 0 violations | 0 (routed, ORFS ihp-sg13g2) | - | - | - | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 1.845, 0.262 (slow Liberty corner, 5 % derate) | - | - | - | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 2.523, 0.112 (fast Liberty corner, 5 % derate) | - | - | - | met |
+| shot_a_delay, shot_b_delay | at most 3 ns | 1.09, 1.03 (slow corner, routed) | - | - | - | met |
 
 pumpcore's own configuration (signoff/pumpcore.toml, kind analog) on the drawn core: drc
 clean (the kit's main and maximal KLayout decks), lvs match, area 32557 um^2 (288.5 x 112.9 um).
@@ -87,8 +95,10 @@ clean (the kit's main and maximal KLayout decks), lvs match, area 32557 um^2 (28
 
 Planted faults, each a patch under tests/faults/ applied to a copy: wrong_ring (a tub ring on
 the wrong net) fails ring_check; short_dead_time (the non-overlap delay cut short) fails
-dead_time; shot_after_high (the controller fires after a high sample) fails logic_failures.
-All three were caught in the run.
+dead_time; shot_after_high (the controller fires after a high sample) fails logic_failures;
+weak_p2b_buffer (a p2b buffer drawn at a delay inverter's size, so M1 and M3 turn off after the
+plates move and conduct back) fails model_openloop at tt, ss_cold and ss_hot. All four were
+caught in the run.
 
 Other figures of the same run, from the run folders' logs:
 
@@ -119,20 +129,23 @@ core; the eight cores ran eight at a time):
 
 | bench | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| pumpcore/corecurrent | 4 | 0.5 | 0.14 |
+| pumpcore/corecurrent, ringcheck | 8 | 0.4 | 0.13 |
 | boost2x | 4 | 0.2 | 0.06 |
-| bootsw | 4 | 2.1 | 0.60 |
-| ctrlpower | 1 | 1.7 | 1.74 |
+| bootsw | 4 | 1.7 | 0.45 |
+| ctrlpower | 1 | 1.9 | 1.89 |
 | divratio | 50 | 0.1 | 0.00 |
-| nonoverlap | 4 | 2.3 | 0.62 |
-| offset | 50 | 4.8 | 0.10 |
-| rail | 4 | 26.7 | 7.09 |
-| reg | 8 | 42.1 | 6.03 |
-| ripple | 4 | 22.1 | 5.92 |
-| planted faults | 7 | 2.5 | 0.55 |
-| all | 140 | 105.3 | |
+| nonoverlap | 4 | 2.2 | 0.55 |
+| offset | 50 | 4.2 | 0.10 |
+| rail | 4 | 22.5 | 5.96 |
+| reg | 8 | 35.2 | 5.15 |
+| ripple | 4 | 18.3 | 4.86 |
+| model (block runs, model, cocotb) | 4 | 8.1 | 2.06 |
+| flow (one thread, run once a corner) | 4 | 5.8 | 1.48 |
+| logic, reset | 8 | 0.1 | 0.02 |
+| planted faults (their runs, and the faults' own folders counted again) | 20 | 15.5 | 4.17 |
+| all | 173 | 116.5 | |
 
-On two cores this is about 53 minutes of simulation, within CI's 120. The simulator runs with
+On two cores this is about 58 minutes of simulation, within CI's 120. The simulator runs with
 gear integration, reltol 1e-3 and `set xtrtol=7`, which keeps the default trtol that the
 controller's XSPICE devices would otherwise cut to 1 for the whole circuit. The rail and
 regulation decks also place breakpoints where the circuit switches fast (doc/failures.md), which
@@ -158,8 +171,8 @@ Other targets:
 | `make core` | draws the core and runs `signoff run signoff/pumpcore.toml` (drc, lvs, extraction, its own rows) |
 | `make picture` | redraws doc/pumpcore_layout.png from the GDS (KLayout's Python module) |
 | `make ctrl-cells` | synthesises rtl/ctrl.sv to the kit's cells (Yosys), writes netlist/ctrl_cells.sp and reruns the logic testbench on the mapped netlist |
-| `make vi` | not built yet: the open-loop output against load |
-| `make model` | not built yet: fits the model and prints its agreement with the transistors |
+| `make vi` | the open-loop output against load at tt on the transistors (pump core, drivers, non-overlap, vout forced from vdd to 3.3 V) against the model; draws doc/vi.png |
+| `make model` | the model bench at every corner; prints the parameters and the agreement with the transistors, draws doc/model.png |
 
 Each target stops with a clear message if PDK_ROOT or a tool is missing, and installs the Python
 packages it imports (numpy, matplotlib) when they are absent.
@@ -192,6 +205,9 @@ While designing, run one bench at one corner:
 | divratio | benches/divratio.sp | ratio_err_pct, the divider's ratio against one half, one mismatch sample (50 fixed seeds) |
 | ctrlpower | benches/ctrlpower.sp | idd_ua, idd_pd_ua and tcq_ns of the controller's kit cells (netlist/ctrl_cells.sp) |
 | corecurrent (pumpcore) | benches/corecurrent.sp | iout_ua, the extracted core's open-loop output current at 2.0 V |
+| model | model/bench.py (+ blocks.py, benches/model/, tests/cocotb/) | ol_err_pct, vout_mean_v (5, 20, 50 uA at -12 and +12 mV), cocotb_failures, q_ovh_pc, i_fixed by block, eff_model_pct, ripple_model_mv |
+| reset | tests/run_reset.sh, tests/reset_tb.sv | failures: unknown or wrong outputs through pd pulses of every length and phase |
+| flow | flow/run.sh (ORFS, ihp-sg13g2) | drc_violations, setup and hold slack at the slow and fast corners, shot_a/shot_b clock-to-output delay |
 | ringcheck (pumpcore) | layout/ringcheck.py | ring_mismatches, tub rings and p-wells on the GDS against the bulks of the extracted devices |
 
 ## Verification
@@ -216,6 +232,6 @@ results.
 
 ## Documentation
 
-doc/design.md is the design reference (ports, operation, the pump core and its layout, the
+doc/datasheet.md is the datasheet for integration (pins, conditions, characteristics over the corners, curves, layout). doc/design.md is the design reference (ports, operation, the pump core and its layout, the
 controller, sensing, the output stage, crossings). doc/design_review.rst lists every design-review finding with its failing case, severity, fix and
 the test or run that covers it; doc/failures.md keeps each design failure met on the way.

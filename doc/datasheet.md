@@ -1,0 +1,140 @@
+# dogpump datasheet
+
+dogpump is a regulated 2.0 V rail for IHP SG13G2. It delivers 5 to 50 uA into 100 pF from the
+1.08-1.32 V core supply, from -20 to 85 C, for the margin-read and program-verify wordlines of a
+one-time-programmable fuse array. Two equal slices of a two-stage charge pump with
+bootstrapped-gate transfer switches (San, Kobayashi et al., circuit 2) drive the output. A
+StrongARM comparator compares half the output with the 1.0 V reference at every rising clock
+edge, and a pulse-skipping controller fires slice a on each low sample and slice b with it while
+its strength state is set.
+
+## Block diagram
+
+```
+ clk (20 MHz) ──┬──────────────────────────────────────────┐
+                v                                          v
+ pd ──> ctrl ──shot_a, shot_b──> nonoverlap ──p1, p2──> capdrv x4 ──> flying-cap bottoms
+          ^   ├─ ready              │                                    │
+          │   └─ byp                └──p1b, p2b, ven──> pumpcore (2 slices) ──> vout
+          └── cmp <── strongarm <── fb <── divider <── vout      outstage: 150 pF reservoir,
+                        ^ vref_f <── refrc <── vref (1.0 V)      start-up bypass
+```
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 1.08-1.32 V | core supply; every block of the rail draws from it |
+| vss | ground | 0 V | ground and substrate |
+| clk | input | 0/vdd, 20 MHz | clock, from a core clock buffer |
+| vref | input | 1.0 V | reference, high impedance (filtered inside the rail) |
+| pd | input | 0/vdd | power-down, active high |
+| vout | output | 2.0 V | the rail, 5-50 uA, 100 pF load |
+| ready | output | 0/vdd | high once the output is in regulation, until pd |
+
+## Operating conditions
+
+| condition | min | max |
+|---|---|---|
+| vdd | 1.08 V | 1.32 V |
+| temperature | -20 C | 85 C |
+| load current | 5 uA | 50 uA |
+| load capacitance | 100 pF | 100 pF |
+| clk frequency | 20 MHz | 20 MHz |
+| vref | 1.0 V | 1.0 V |
+
+The rail was verified with the supply fed through 1 ohm of grid with 200 pF of decoupling at its
+pins, and the clock through 200 ohm with 0.2 ns edges.
+
+## Electrical characteristics
+
+Every figure below comes from one whole sign-off run, `bash .ci/run` on a clean clone of commit
+d7c251e (8 cores, 17 min 51 s), from signoff's spec/values.csv and the run folders' logs. The
+corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C) and ff_hot
+(ff, 1.32 V, 85 C), with rhigh and MIM at their matching extremes. "Extracted" figures simulate
+the drawn pump core's extracted netlist (capacitance) in the rail, with the other blocks as
+schematics; "schematic" figures come from block benches; "model" figures from model/pump.py with
+its parameters measured at the same corner. The controller runs as RTL in the rail benches, so
+efficiency and supply current below leave out its kit cells, which draw 4.1 uA at tt in
+regulation (ctrlpower); run by hand with the cells, efficiency was 41.5 % at tt and 36.0 % at
+ff_hot, and supply current 201.4 uA at tt.
+
+| parameter | conditions | min | typ (tt) | max | limit | source |
+|---|---|---|---|---|---|---|
+| mean output | 5 uA, 200 clocks | 2.0049 | 2.0058 | 2.0067 | 1.92 to 2.08 V | extracted |
+| mean output | 50 uA, 200 clocks | 1.9969 (ff_hot) | 2.0002 | 2.0002 (tt) | 1.92 to 2.08 V | extracted |
+| mean output | 5-50 uA, comparator offset at -12 and +12 mV | 1.9707 | | 2.0303 | 1.92 to 2.08 V | model |
+| output ripple | 50 uA, 50 mV 1 MHz square wave on vdd | 31.9 | 36.7 | 41.1 | at most 60 mV pp | extracted |
+| efficiency | 50 uA | 37.1 (ff_hot) | 42.4 | 45.5 (ss_cold) | at least 35 % | extracted |
+| efficiency | 5 uA | 19.9 (ff_hot) | 26.0 | 30.7 (ss_cold) | | extracted |
+| supply current | 50 uA | | 196.8 | | at most 360 uA | extracted |
+| supply current | 5 uA | 30.3 (ss_cold) | 32.1 | 38.2 (ff_hot) | | extracted |
+| supply current, power-down | pd high | 0.11 (ss_cold) | 0.29 | 0.79 (ff_hot) | | extracted |
+| start-up time | pd falling to inside the band, 50 uA, 1.08 V, -20 C | | | 4.46 | at most 10 us | extracted |
+| largest terminal voltage, any device | start-up, load steps, power-down | 2.56 | 2.74 | 2.88 | at most 3.3 V | extracted |
+| largest terminal voltage, thin oxide | same | 1.16 | 1.29 | 1.43 | at most 1.45 V | extracted |
+| comparator offset | mean -/+ 3 sigma, 50 samples | -8.88 | | +7.72 | within +-12 mV | schematic |
+| divider ratio error | mean -/+ 3 sigma, 50 samples | -0.235 | | +0.219 | within +-0.4 % | schematic |
+| open-loop output | 50 uA, both slices every clock | 2.376 (ss_hot) | 2.791 | 3.178 (ff_hot) | | transistors, extracted core |
+| model against transistors, open loop | 50 uA | -0.24 | -0.16 | +0.19 | within +-5 % | model |
+| open-loop core current | vout held at 2.0 V | 72.8 (ss_cold) | 106.0 | 140.3 (ff_hot) | at least 55 uA | extracted (pumpcore) |
+| controller supply | regulation, kit cells | | 4.13 | | at most 5 uA | schematic (kit cells) |
+| controller clock to shot | slow corner, routed | | | 1.09 | at most 3 ns | flow |
+
+The model's parameters at each corner (`make model` prints the same table):
+
+| corner | C1, C2 pF | Cs1, Cs2 fF | Ron M1/M2/M3 ohm | qb2, qb3 fC | offset mV | delay ns | open loop at 50 uA, transistors V | model V | error % | model mean V (5-50 uA, +-12 mV) | model efficiency % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.020, 4.020 | 110, 148 | 241/258/276 | 223, 189 | +0.04 | 1.66 | 2.7914 | 2.7868 | -0.16 | 1.9734 to 2.0284 | 40.8 |
+| ss_cold | 3.620, 3.620 | 111, 136 | 342/392/448 | 167, 149 | -0.01 | 2.70 | 2.3908 | 2.3850 | -0.24 | 1.9707 to 2.0266 | 44.2 |
+| ss_hot | 3.622, 3.622 | 108, 142 | 464/487/541 | 171, 154 | +0.05 | 2.95 | 2.3765 | 2.3811 | +0.19 | 1.9708 to 2.0266 | 43.5 |
+| ff_hot | 4.421, 4.421 | 106, 145 | 217/219/231 | 297, 230 | -0.02 | 1.27 | 3.1777 | 3.1814 | +0.12 | 1.9710 to 2.0303 | 36.1 |
+
+## Start-up and power-down
+
+When pd falls, the controller holds every shot for 16 clocks while an NMOS bypass with a
+bootstrapped gate brings vout to within a few mV of vdd (bypass_gap above), so no switch sees
+more than its rating with the output near 0 V. Both slices then fire until the first high
+sample, and ready rises eight clocks after it. ready stays high until pd.
+
+When pd rises, every phase goes low and every bootstrap is released, the clock of the
+comparator and of the controller stops, and the divider's discharge switch empties the output.
+The rail then draws leakage only (idd_pd_ua above). pd may be asserted or released at any point
+of the clock; the reset test checks the controller for unknown outputs through pd pulses of every
+length and phase.
+
+## Curves
+
+![model and transistors: mean output, efficiency and ripple against load](datasheet_curves.png)
+
+The lines are the model at each corner's measured parameters (offset at its nominal value, the
+ripple with the 50 mV, 1 MHz square wave on vdd), the points the transistor benches of the same
+run. model/curves.py draws the plot from the run folder
+(`python3 model/curves.py build/signoff/dogpump doc/datasheet_curves.png`).
+
+![rail at tt: start-up, load steps, power-down](rail_typ.png)
+
+The start-up, load steps and power-down at tt are the rail bench (`make typ`).
+
+![open-loop output against load at tt, transistors and model](vi.png)
+
+The open-loop output against load at tt is `make vi`, the pump core, drivers and non-overlap
+with vout forced from vdd to 3.3 V. This is characterisation only: at the fast corner the
+open-loop output passes 3 V, beyond what the rail ever lets a device see.
+
+## Layout
+
+The pump core (both slices, their bootstrap switches and the 2vdd generators) is drawn in Magic
+from the kit's device generators (layout/pumpcore.tcl): 288.5 x 112.9 um, 32557 um^2. Each flying
+cap is an array of 1 pF cap_cmim units; every switch sits in an isolated p-well inside its own
+nBuLay tub and NWell ring. The other blocks are schematics at this release.
+
+![pump core layout](pumpcore_layout.png)
+
+## Sign-off
+
+`signoff run signoff/pumpcore.toml` gave SIGNOFF PASS (drc clean on the kit's main and maximal
+decks, lvs match, every ring on its net) and `signoff run signoff/dogpump.toml` gave SIGNOFF PASS
+in the same run. What stands open (signoff/pending): efficiency at typical against the 45 %
+stretch row (42.4 %), the controller's kit cells in the regulation benches, and the rings that
+no device's bulk lets lvs compare, which the project's own ring check covers.
