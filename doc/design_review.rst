@@ -79,7 +79,8 @@ whole run named in the README; "open" items stand in signoff/pending.
        the 45 % stretch fell to 40-44 %.
      - medium
      - Overhead budget in pC a shot at each corner, with r C_par V_D written out.
-     - reg bench q_shot_pc and idd_skip_ua; efficiency rows. The split by block is open.
+     - reg bench q_shot_pc and idd_skip_ua; efficiency rows; the model bench prints q_ovh_pc and
+       i_fixed by block (clock path, comparator, divider, controller) at every corner.
    * - R10
      - Open-loop benches at ff take vout to 3.1-3.7 V; internal nodes pass 3.3 V and fb would
        pass the thin-oxide rating.
