@@ -10,7 +10,11 @@ def main():
         if not os.path.isdir(top):
             sys.exit(f"bench_times: no run folder {top}")
         config = os.path.basename(top.rstrip("/"))
-        for folder, _, files in os.walk(top):
+        for folder, subfolders, files in os.walk(top):
+            # a fault's folder and its clean reference wrap a whole run of their own (run/), whose
+            # benches are counted one by one below
+            if "run" in subfolders:
+                continue
             # a deck's run writes run.log, a command bench's command.log
             logs = [name for name in ("run.log", "command.log") if name in files and name + ".cmd" in files]
             if not logs:

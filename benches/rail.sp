@@ -28,20 +28,8 @@ Vrs rs 0 pwl(0 1 0.2u 1 {0.2u+1n} 0)
 Sref vref xdut.vref_f rs 0 swref
 .model swref sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 
-* time points where the circuit switches fast
-* ngspice limits its step after each breakpoint, so a breakpoint every 0.25 ns from 4 to 8.5 ns
-* after each falling clock edge (the window delay and the phases) and from 1 to 7 ns after each
-* rising edge (the comparator's decision) keeps the step short while those nodes switch. Left to
-* grow to 0.25-0.5 ns there, the step ended one run in three or more with "timestep too small".
-* The decision window ran to 4 ns until a regulation run at ss_cold stopped 4.6 ns after an edge.
-Vbp bp 0 pwl(0 0 4.00n 0 4.25n 0.001 4.50n 0 4.75n 0.001 5.00n 0 5.25n 0.001 5.50n 0 5.75n 0.001
-+ 6.00n 0 6.25n 0.001 6.50n 0 6.75n 0.001 7.00n 0 7.25n 0.001 7.50n 0 7.75n 0.001 8.00n 0
-+ 8.25n 0.001 8.50n 0 26.00n 0.001 26.25n 0 26.50n 0.001 26.75n 0 27.00n 0.001 27.25n 0
-+ 27.50n 0.001 27.75n 0 28.00n 0.001 28.25n 0 28.50n 0.001 28.75n 0 29.00n 0.001 29.25n 0
-+ 29.50n 0.001 29.75n 0 30.00n 0.001 30.25n 0 30.50n 0.001 30.75n 0 31.00n 0.001 31.25n 0
-+ 31.50n 0.001 31.75n 0 32.00n 0.001 50n 0 r=0)
-Rbp bp 0 1meg
-.tran 0.5n 16.7u uic
+* step held to 0.2 ns across the comparator's regeneration (doc/failures.md)
+.tran 0.5n 16.7u 0 0.2n uic
 .control
 set filetype=binary
 run

@@ -6,8 +6,8 @@ Vdd vdds 0 pulse({vdd-0.025} {vdd+0.025} 0 1n 1n 499n 1u)
 .control
 save v(vout)
 run
-* window: 40 clocks after the pre-charge switch opens, then 200 clocks (see regfixture.inc)
-let t0 = 0.1u + 60*50n
+* window: 20 clocks after the pre-charge switch opens, then 200 clocks (see regfixture.inc)
+let t0 = 0.1u + 40*50n
 let t1 = t0 + 200*50n
 meas tran vmax max v(vout) from=$&t0 to=$&t1
 meas tran vmin min v(vout) from=$&t0 to=$&t1

@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "tests", "cocotb"))
 
 LOADS = (5e-6, 20e-6, 50e-6)
 OFFSET_BOUND = 0.012
+RIPPLE_PERIOD = 1e-6
 
 
 def main():
@@ -46,9 +47,26 @@ def main():
 
     # figures beside the rows
     heavy = pump.regulate(p, 50e-6, offset=p.offset)
-    noisy = pump.regulate(p, 50e-6, offset=p.offset, vdd_wave=pump.supply_square(p))
     print(f"eff_model_pct = {heavy['eff_pct']:.3f}")
+
+    # ripple with the supply square wave at the ripple bench's phase, and its parts
+    noisy = pump.regulate(p, 50e-6, offset=p.offset, vdd_wave=pump.supply_square(p))
+    quiet = pump.regulate(p, 50e-6, offset=p.offset)
+    phases = [pump.regulate(p, 50e-6, offset=p.offset,
+                            vdd_wave=pump.supply_square(p, start=pump.RIPPLE_START + k / p.f))["ripple_mv"]
+              for k in range(round(p.f * RIPPLE_PERIOD))]
+    droop = 1e3 * (50e-6 + p.i_div) / (p.f * p.cout)
+    print(f"# ripple at 50 uA: {noisy['ripple_mv']:.2f} mV with the square wave, {quiet['ripple_mv']:.2f} mV "
+          f"without; {noisy['double_shots']} clocks with both slices; droop {droop:.2f} mV a clock, "
+          f"backflow {1e3 * p.q_back / p.cout:.2f} mV a shot; {min(phases):.2f} to {max(phases):.2f} mV "
+          f"over the wave's phase")
     print(f"ripple_model_mv = {noisy['ripple_mv']:.3f}")
+    print(f"ripple_model_quiet_mv = {quiet['ripple_mv']:.3f}")
+    print(f"ripple_model_double_shots = {noisy['double_shots']}")
+    print(f"ripple_model_phase_min_mv = {min(phases):.3f}")
+    print(f"ripple_model_phase_max_mv = {max(phases):.3f}")
+    print(f"q_back_fc = {p.q_back * 1e15:.2f}")
+    print(f"i_div_ua = {p.i_div * 1e6:.4f}")
 
     # the controller's RTL on the model's plant
     import run_cocotb

@@ -26,8 +26,9 @@ VREF = 1.0
 LOAD = 50e-6
 OPEN_LOOP_CLOCKS = 12
 AVERAGED_CLOCKS = 4
+BACKFLOW_SETTLED = 5e-9
 
-# ngspice lines that void a run, as signoff reads them
+# ngspice lines that void a run
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                      r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                      r"Unable to open input file|^Too (few|many) parameters for subcircuit|measure.*failed", re.M)
@@ -247,6 +248,7 @@ def open_loop(runs, name, vout, shots=True):
         raise SimulationError(f"{name}: the phases stopped before the end of the run")
     result["t_shot"] = fall - rise
     result["t_idle"] = p1_off - p1_on
+    result["q_back"] = backflow(t, 1e-9 * vec["v(qout)"], fall)
 
     n1, n2, vdd = vec["v(a_n1)"], vec["v(a_n2)"], vec["v(vdd)"]
     a1, a2, a3 = (vec[f"v({runs.names(f'xcore.xa.xm{k}.a')})".lower()] for k in (1, 2, 3))
@@ -263,6 +265,13 @@ def open_loop(runs, name, vout, shots=True):
     result["levels"] = {"before": {"n1": at(t, n1, fall), "n2": at(t, n2, fall), "b1": 0.0, "b2": runs.vdd},
                         "after": {"n1": at(t, n1, after), "n2": at(t, n2, after), "b1": runs.vdd, "b2": 0.0}}
     return result
+
+
+def backflow(t, q_out, fall):
+    """Charge a slice gives back from vout as b2 falls at the end of p2, from the output charge
+    of both slices. S3 has pulled M3's gate down a few ns after the fall, and q_out is flat from
+    there to the next window."""
+    return (at(t, q_out, fall) - at(t, q_out, fall + BACKFLOW_SETTLED)) / 2
 
 
 def capacitances(runs, levels, vout):
@@ -390,11 +399,11 @@ def measure(workdir, header=None, netlist=None, vdd=None):
     idle = open_loop(runs, "openloop_idle", 2.0, shots=False)
 
     params = {"vdd": vdd, "f": F_CLK, "vref": VREF, "vphi1": main["vphi1"], "vphi2": main["vphi2"],
-              "t_shot": main["t_shot"], "t_idle": main["t_idle"]}
+              "t_shot": main["t_shot"], "t_idle": main["t_idle"], "q_back": main["q_back"]}
     params |= capacitances(runs, main["levels"], 2.0)
     params |= on_resistances(runs, main)
     ratio, idiv, cout = output(runs)
-    params |= {"ratio": ratio, "cout": cout}
+    params |= {"ratio": ratio, "cout": cout, "i_div": idiv}
     cmp = comparator(runs, ratio)
     params |= {"offset": cmp["offset"], "delay": cmp["delay"]}
     ictrl, ictrl_clock = controller(runs)
@@ -435,6 +444,8 @@ def measure(workdir, header=None, netlist=None, vdd=None):
         params[key] = points[low[0]][key] + share * (points[high[0]][key] - points[low[0]][key])
         if params[key] < 0:
             raise SimulationError(f"{key} = {params[key]:.4g} C")
+    if params["q_back"] < 0:
+        raise SimulationError(f"q_back = {params['q_back']:.4g} C: vout gained charge after the window closed")
 
     missing = [field.name for field in fields(pump.Params) if not math.isfinite(params.get(field.name, math.nan))]
     if missing:

@@ -67,8 +67,9 @@ def main():
         # transistor points of the same run
         for load in ("5u", "50u"):
             mean_axis.plot(float(load[:-1]), values[("vout_mean", f"{corner} iload={load}")], "o", color=color)
-            reg_log = os.path.join(run, "spec", "reg", f"{corner}_iload_{load}", "run.log")
-            efficiency_axis.plot(float(load[:-1]), printed(reg_log, "eff_pct"), "o", color=color)
+        # the reg bench counts the controller's cells at 50 uA only
+        reg_log = os.path.join(run, "spec", "reg", f"{corner}_iload_50u", "command.log")
+        efficiency_axis.plot(50, printed(reg_log, "eff_pct"), "o", color=color)
         ripple_axis.plot(50, values[("ripple", f"{corner} iload=50u")], "o", color=color)
 
     mean_axis.axhline(1.92, color="grey", lw=0.8)

@@ -20,11 +20,13 @@ class Params:
     t_idle: float   # p1 conduction in a shot's clock, M2 on, s
     qb2: float      # charge M2's bootstrap takes from n1 a shot, C
     qb3: float      # charge M3's bootstrap takes from n2 a shot, C
+    q_back: float   # charge that flows back from vout into n2 as b2 falls at a shot's end, C
     offset: float   # comparator input offset, fb side, V
     delay: float    # comparator decision delay, s
     ratio: float    # fb / vout
     vref: float     # reference, V
     cout: float     # load and reservoir on vout, F
+    i_div: float    # current the divider draws from vout, A
     q_ovh: float    # supply charge a slice shot beyond 3 x its output charge, C
     i_fixed: float  # supply current drawn every clock, A
 
@@ -45,7 +47,8 @@ def load(path, **override):
     for name in ("vdd", "f", "c1", "c2", "vphi1", "vphi2", "t_shot", "t_idle", "ratio", "vref", "cout"):
         if values[name] <= 0:
             raise ValueError(f"{path}: {name} must be positive, got {values[name]}")
-    for name in ("cs1", "cs2", "ron1", "ron2", "ron3", "qb2", "qb3", "delay", "q_ovh", "i_fixed"):
+    for name in ("cs1", "cs2", "ron1", "ron2", "ron3", "qb2", "qb3", "q_back", "delay", "i_div", "q_ovh",
+                 "i_fixed"):
         if values[name] < 0:
             raise ValueError(f"{path}: {name} must not be negative, got {values[name]}")
     return Params(**values)
@@ -104,15 +107,30 @@ class Slice:
         self.p = p
         self.c1t = p.c1 + p.cs1
         self.c2t = p.c2 + p.cs2
-        self.n1 = p.vdd + p.vphi1 * p.c1 / self.c1t
+        self.a1 = p.c1 / self.c1t
+        self.a2 = p.c2 / self.c2t
+        self.n1 = p.vdd + p.vphi1 * self.a1
         self.n2 = self.n1
+        self.vdd = p.vdd
         self.supply = 0.0
 
-    def shot(self, vout, cout, vdd):
-        """One p2 window then the return to p1; returns the charge delivered into vout."""
+    def follow(self, vdd):
+        """c1's bottom stands at the supply through p1, so a supply step at the falling edge moves
+        n1, and M2 shares the step with n2 until the window opens."""
         p = self.p
-        a1 = p.c1 / self.c1t
-        a2 = p.c2 / self.c2t
+        step = p.vphi1 * (vdd - self.vdd) / p.vdd
+        if step == 0:
+            return
+        self.vdd = vdd
+        self.n1 += self.a1 * step
+        self.supply += p.c1 * step * (1 - self.a1)
+        self.transfer(p1_after_falling_edge(p))
+
+    def shot(self, vout, cout, vdd):
+        """One p2 window then the return to p1; returns the charge that vout keeps, and the
+        charge that lands in the window beyond it and flows back into n2 as b2 falls."""
+        p = self.p
+        a1, a2 = self.a1, self.a2
 
         # p2: c1's bottom falls, c2's rises
         self.n1 -= a1 * p.vphi1 * vdd / p.vdd
@@ -139,7 +157,10 @@ class Slice:
         self.n1 -= p.qb2 / self.c1t
         self.supply += p.c1 * p.qb2 / self.c1t
         self.transfer(p.t_idle)
-        return q3
+
+        # The stage equations are matched to the transistors' net output, so q3 is what vout
+        # keeps, and the backflow adds to the window's charge only until b2 falls.
+        return q3, p.q_back
 
     def transfer(self, t):
         """M2 on for t (p1): n1 shares with n2."""
@@ -154,12 +175,20 @@ class Slice:
         self.transfer(1 / self.p.f)
 
 
+def p1_after_falling_edge(p):
+    """M2's conduction left between the falling edge and the window: p1 spans t_idle and
+    closes one dead time before the window, which opens t_shot before the clock's end."""
+    period = 1 / p.f
+    dead = (period - p.t_shot - p.t_idle) / 2
+    return max(period / 2 - p.t_shot - dead, 0.0)
+
+
 def open_loop_steady(p, vout, clocks=400, slices=2):
     """Output current with vout held and every slice firing every clock, by iterating the slice."""
     pump = Slice(p, vout)
     charge = 0.0
     for k in range(clocks):
-        q = pump.shot(vout, 1.0, p.vdd)
+        q, _ = pump.shot(vout, 1.0, p.vdd)
         if k >= clocks // 2:
             charge += q
     return slices * charge * p.f / (clocks - clocks // 2)
@@ -203,11 +232,11 @@ class Rail:
         self.vout = vout
         self.offset = p.offset if offset is None else offset
         self.slices = (Slice(p, vout), Slice(p, vout))
-        self.last = self.decide()
+        self.last = self.decide(vout)
 
-    def decide(self):
+    def decide(self, vout):
         """Comparator output: True for fb below vref (a low sample)."""
-        return self.vout * self.p.ratio + self.offset < self.p.vref
+        return vout * self.p.ratio + self.offset < self.p.vref
 
     def clock(self, shot_a, shot_b, iload, vdd=None):
         """One clock from a rising edge; returns the trace points (t, vout) and the decision
@@ -216,24 +245,56 @@ class Rail:
         vdd = p.vdd if vdd is None else vdd
         period = 1 / p.f
         t_open = period - p.t_shot
+        drain = iload + p.i_div
         points = [(0.0, self.vout)]
 
-        # load until the window opens, the shots, the load through the window
-        self.vout -= iload * t_open / p.cout
-        points.append((t_open, self.vout))
+        # load and divider until the window opens
+        self.vout -= drain * t_open / p.cout
+        start = self.vout
+        points.append((t_open, start))
+
+        # the shots, landing through M3
+        window, back = 0.0, 0.0
         for fire, pump in zip((shot_a, shot_b), self.slices):
+            pump.follow(vdd)
             if fire:
-                self.vout += pump.shot(self.vout, p.cout, vdd) / p.cout
+                kept, returned = pump.shot(self.vout, p.cout, vdd)
+                self.vout += (kept + returned) / p.cout
+                window += kept + returned
+                back += returned
             else:
                 pump.idle()
-        self.vout -= iload * p.t_shot / p.cout
+        points += landing(p, start, window, drain)
+        self.vout -= drain * p.t_shot / p.cout
         points.append((period, self.vout))
 
-        # next rising edge: a decision slower than half a clock misses the falling edge
-        decision = self.decide()
+        # the window closes at the rising edge: the backflow leaves vout before the decision
+        self.vout -= back / p.cout
+        points.append((period, self.vout))
+
+        # the comparator decides on vout as it is after its delay; a decision slower than half
+        # a clock misses the falling edge
+        decision = self.decide(self.vout - drain * p.delay / p.cout)
         sampled = decision if p.delay < period / 2 else self.last
         self.last = decision
         return points, sampled
+
+
+def landing(p, start, charge, drain):
+    """Trace points inside the window from start: the shots' charge lands through M3 with the
+    time constant of Ron3 and n2 in series with vout, while the load and the divider drain vout."""
+    t_open = 1 / p.f - p.t_shot
+    tau = p.ron3 * series(p.c2 + p.cs2, p.cout)
+    if charge <= 0:
+        return []
+    if tau == 0:
+        return [(t_open, start + charge / p.cout)]
+    landed = 1 - math.exp(-p.t_shot / tau)
+    times = [tau, 2 * tau, 4 * tau]
+    if drain > 0 and charge > tau * landed * drain:
+        times.append(tau * math.log(charge / (tau * landed * drain)))
+    return [(t_open + x, start + (charge * (1 - math.exp(-x / tau)) / landed - drain * x) / p.cout)
+            for x in sorted(times) if 0 < x < p.t_shot]
 
 
 def regulate(p, iload, clocks=240, settle=40, offset=None, vdd_wave=None):
@@ -246,7 +307,7 @@ def regulate(p, iload, clocks=240, settle=40, offset=None, vdd_wave=None):
     low = rail.last
     area = 0.0
     low_v, high_v = math.inf, -math.inf
-    shots = 0
+    shots, doubles = 0, 0
     supply = 0.0
     for k in range(clocks):
         shot_a, shot_b = ctl.clock(low)
@@ -259,6 +320,7 @@ def regulate(p, iload, clocks=240, settle=40, offset=None, vdd_wave=None):
             low_v = min(low_v, *(v for _, v in points))
             high_v = max(high_v, *(v for _, v in points))
             shots += shot_a + shot_b
+            doubles += shot_a and shot_b
             supply += sum(s.supply for s in rail.slices) - before
     span = (clocks - settle) / p.f
     mean = area / span
@@ -268,13 +330,22 @@ def regulate(p, iload, clocks=240, settle=40, offset=None, vdd_wave=None):
         "vout_mean_v": mean,
         "ripple_mv": 1e3 * (high_v - low_v),
         "shots": shots,
+        "double_shots": doubles,
         "eff_pct": 100 * mean * q_out / (p.vdd * q_dd),
         "idd_ua": 1e6 * q_dd / span,
         "core_supply_pc": 1e12 * supply,
     }
 
 
-def supply_square(p, amplitude=0.05, period=1e-6):
-    """vdd in clock k with a square wave of amplitude peak to peak about it."""
-    clocks = period * p.f
-    return lambda k: p.vdd + (amplitude / 2 if (k % clocks) < clocks / 2 else -amplitude / 2)
+# the ripple bench's first rising edge after its pre-charge switch opens, on the wave's time
+RIPPLE_START = 1.125e-6
+
+
+def supply_square(p, amplitude=0.05, period=1e-6, start=RIPPLE_START):
+    """vdd in clock k with a square wave of amplitude peak to peak about it, high for the first
+    half of each period; start is the wave's time at clock 0's rising edge. Each clock takes
+    the level of its window, because the wave's edges fall on falling clock edges."""
+    def vdd(k):
+        t = start + (k + 1) / p.f - p.t_shot / 2
+        return p.vdd + (amplitude / 2 if (t % period) < period / 2 else -amplitude / 2)
+    return vdd

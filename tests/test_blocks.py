@@ -39,6 +39,20 @@ class Crossings(unittest.TestCase):
             blocks.at(t, t, 2e-9)
 
 
+class Backflow(unittest.TestCase):
+    def test_charge_given_back_after_the_window(self):
+        # both slices deliver 8 pC in the window and give back 0.2 pC within 2 ns of its end
+        t = np.linspace(0, 40e-9, 401)
+        fall = 20e-9
+        q = np.where(t < fall, 8e-12 * t / fall, 8e-12 - 0.2e-12 * np.minimum(t - fall, 2e-9) / 2e-9)
+        self.assertAlmostEqual(blocks.backflow(t, q, fall), 0.1e-12, delta=1e-18)
+
+    def test_no_backflow(self):
+        t = np.linspace(0, 40e-9, 401)
+        q = np.minimum(t, 20e-9) * 1e-4
+        self.assertAlmostEqual(blocks.backflow(t, q, 20e-9), 0.0, delta=1e-20)
+
+
 class Bracket(unittest.TestCase):
     def test_interpolates_in_either_order(self):
         for points in ([(2.0, 100e-6), (3.0, 0.0)], [(3.0, 0.0), (2.0, 100e-6)]):

@@ -1,7 +1,8 @@
-"""Tests of the project's own measurements: benches/rawfile.py, rail_post.py and reg_post.py.
+"""Tests of the project's own measurements: benches/rawfile.py, rail_post.py, reg_post.py and reg.py.
 
 Each test writes a synthetic raw file with a known answer into a temporary run folder and runs
-the script there as signoff does (SIGNOFF_DIR, from the project's root).
+the script there as signoff does (SIGNOFF_DIR, from the project's root), or reads it back and
+calls the measurement.
 """
 import os
 import subprocess
@@ -14,6 +15,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import rawfile  # noqa: E402
+import reg  # noqa: E402
+import reg_post  # noqa: E402
 
 
 def write_raw(path, vectors, binary=True, drop_bytes=0):
@@ -199,22 +202,12 @@ class RailPost(unittest.TestCase):
         self.assertNotEqual(run_post("rail_post.py", d)[0], 0)
 
 
-REG_DECK = """reg test deck
-.param vdd=1.2
-.param iload=50u
-.end
-"""
-
-
 class RegPost(unittest.TestCase):
     TCLK, T0 = 50e-9, 3.1e-6
 
-    def folder(self, shots_a, shots_b, skip_ua=10.0, shot_pc=12.0, deck=REG_DECK):
+    def vectors(self, shots_a, shots_b, skip_ua=10.0, shot_pc=12.0):
         """Shots in the named clocks of the window; supply charge skip_ua in every clock and
-        shot_pc more in each clock with a shot."""
-        d = tempfile.mkdtemp()
-        with open(os.path.join(d, "run.sp"), "w") as f:
-            f.write(deck)
+        shot_pc more in each clock with a shot. Written to a raw file and read back."""
         t = np.arange(0, self.T0 + 200 * self.TCLK + 1e-15, 0.25e-9)
         k = np.floor((t - self.T0) / self.TCLK).astype(int)
         phase = (t - self.T0) - k * self.TCLK
@@ -224,16 +217,19 @@ class RegPost(unittest.TestCase):
         # charge: skip current always, plus each shot's charge spread over its delivery
         rate = skip_ua * 1e-6 + (a.astype(float) + b) * shot_pc * 1e-12 / 20e-9
         q = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(t))])
-        vec = {"time": t, "v(vout)": np.full_like(t, 2.0), "v(qdd)": q / 1e-9,
-               "v(xdut.a_p2)": 1.2 * a, "v(xdut.b_p2)": 1.2 * b, "v(clk)": np.zeros_like(t)}
-        write_raw(os.path.join(d, "reg.raw"), vec)
-        return d
+        path = os.path.join(tempfile.mkdtemp(), "reg.raw")
+        write_raw(path, {"time": t, "v(vout)": np.full_like(t, 2.0), "v(qdd)": q / 1e-9,
+                         "v(xdut.a_p2)": 1.2 * a, "v(xdut.b_p2)": 1.2 * b})
+        return rawfile.read(path)
+
+    def clocks(self, v, extra=()):
+        return reg_post.clocks(v["time"], v["v(xdut.a_p2)"], v["v(xdut.b_p2)"],
+                               [(v["time"], 1e-9 * v["v(qdd)"]), *extra], 1.2, 50e-6, self.T0)
 
     def test_known_shots_and_skip_current(self):
         shots_a = list(range(0, 200, 2))
         shots_b = list(range(0, 200, 4))
-        rc, fig, text = run_post("reg_post.py", self.folder(shots_a, shots_b, skip_ua=9.0))
-        self.assertEqual(rc, 0, text)
+        fig = self.clocks(self.vectors(shots_a, shots_b, skip_ua=9.0))
         self.assertEqual(fig["shots"], 150)
         # 50 uA over 200 clocks, 150 shots
         self.assertAlmostEqual(fig["q_shot_pc"], 50e-6 * 10e-6 / 150 * 1e12, places=3)
@@ -241,22 +237,44 @@ class RegPost(unittest.TestCase):
 
     def test_skip_current_scale_and_sign(self):
         for skip in (4.0, 8.0):
-            rc, fig, text = run_post("reg_post.py", self.folder([1, 2, 3], [], skip_ua=skip))
-            self.assertEqual(rc, 0, text)
+            fig = self.clocks(self.vectors([1, 2, 3], [], skip_ua=skip))
             self.assertAlmostEqual(fig["idd_skip_ua"], skip, delta=0.05)
 
+    def test_second_charge_on_its_own_time_points(self):
+        # the cells' replay: 3 uA on a coarser, shifted time base adds to the skip current
+        t = np.linspace(0, self.T0 + 200 * self.TCLK, 4001) + 0.1e-9
+        fig = self.clocks(self.vectors([1, 2, 3], [], skip_ua=6.0), [(t, 3e-6 * t)])
+        self.assertAlmostEqual(fig["idd_skip_ua"], 9.0, delta=0.05)
+
     def test_every_clock_fired(self):
-        rc, fig, text = run_post("reg_post.py", self.folder(list(range(200)), []))
-        self.assertEqual(rc, 0, text)
+        fig = self.clocks(self.vectors(list(range(200)), []))
         self.assertEqual(fig["shots"], 200)
         self.assertNotIn("idd_skip_ua", fig)
 
-    def test_missing_raw_and_parameter_fail(self):
-        d = self.folder([1], [])
-        os.remove(os.path.join(d, "reg.raw"))
-        self.assertNotEqual(run_post("reg_post.py", d)[0], 0)
-        d = self.folder([1], [], deck=REG_DECK.replace(".param iload=50u\n", ""))
-        self.assertNotEqual(run_post("reg_post.py", d)[0], 0)
+    def test_short_run_fails(self):
+        v = self.vectors([1], [])
+        short = {name: x[v["time"] < self.T0 + 100 * self.TCLK] for name, x in v.items()}
+        with self.assertRaises(ValueError):
+            self.clocks(short)
+
+
+class RegBench(unittest.TestCase):
+    def test_numbers_with_suffixes(self):
+        self.assertAlmostEqual(reg.number("50u"), 50e-6)
+        self.assertAlmostEqual(reg.number("5e-6"), 5e-6)
+        self.assertAlmostEqual(reg.number("2meg"), 2e6)
+        with self.assertRaises(reg.BenchError):
+            reg.number("fifty")
+
+    def test_no_load_or_folder_fails(self):
+        env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+        env |= {"SIGNOFF_DIR": tempfile.mkdtemp(), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
+        out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "reg.py")], cwd=ROOT, env=env,
+                             capture_output=True, text=True)
+        self.assertNotEqual(out.returncode, 0)
+        self.assertIn("SIGNOFF_ILOAD", out.stderr)
+        self.assertNotIn(" = ", out.stdout)
 
 
 if __name__ == "__main__":

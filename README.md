@@ -165,7 +165,7 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make measure-tests` | the tests of the project's own measurement scripts (rawfile.py, rail_post.py, reg_post.py) on synthetic raw files |
+| `make measure-tests` | the tests of the project's own measurement scripts (rawfile.py, rail_post.py, reg_post.py, reg.py) and of the model, on synthetic data |
 | `make corners` | every bench at each corner (tt, ss_cold, ss_hot, ff_hot), then the comparator's 50-sample mismatch run |
 | `make layout` | draws the pump core in Magic (layout/pumpcore.tcl) into build/layout/pumpcore.gds |
 | `make core` | draws the core and runs `signoff run signoff/pumpcore.toml` (drc, lvs, extraction, its own rows) |
@@ -194,7 +194,8 @@ While designing, run one bench at one corner:
 
 | bench | deck | figures |
 |---|---|---|
-| reg | benches/reg.sp (+ regfixture.inc, reg_post.py) | vout_mean_v, eff_pct, idd_ua over 200 clocks after 40 from a pre-charged output (supply charge and energy from integrators); shots, q_shot_pc, idd_skip_ua |
+| reg | benches/reg.py (runs reg.sp with regfixture.inc, and at 50 uA the controller's kit cells alone in benches/model/controller.sp) | vout_mean_v over 200 clocks after 20 from a pre-charged output; eff_pct and idd_ua at 50 uA with the cells' regulation current added (supply charge and energy from integrators); eff_rtl_pct, idd_rail_ua, idd_cells_ua; shots, q_shot_pc, idd_skip_ua |
+| plain | benches/plain.sp | shots, vout_mean_v: 40 clocks of regulation at 50 uA with an ideal supply and 0.2 ns clock, no breakpoints, the datasheet's 0.2 ns step limit |
 | ripple | benches/ripple.sp | ripple_mv with a 50 mV, 1 MHz, 1 ns-edge square wave on vdd |
 | rail | benches/rail.sp (+ rail_post.py) | from all nodes at 0 V: enable at 0.2 us with 50 uA, 5 uA from 10.2 us, 50 uA from 12.2 us, power-down at 14.2 us, end at 16.7 us. t_settle_us, vmax_v (every terminal pair of every device, bulk and wells, every time point), lv_vmax_v, well_min_v, byp_gap_mv, idd_pd_ua |
 | offset | benches/offset.sp | offset_mv, one mismatch sample with the rail's source impedances on both inputs (50 fixed seeds) |

@@ -90,6 +90,42 @@ The model's parameters at each corner (`make model` prints the same table):
 | ss_hot | 3.622, 3.622 | 108, 142 | 464/487/541 | 171, 154 | +0.05 | 2.95 | 2.3765 | 2.3811 | +0.19 | 1.9708 to 2.0266 | 43.5 |
 | ff_hot | 4.421, 4.421 | 106, 145 | 217/219/231 | 297, 230 | -0.02 | 1.27 | 3.1777 | 3.1814 | +0.12 | 1.9710 to 2.0303 | 36.1 |
 
+### Ripple, model and transistors
+
+The model's ripple (ripple_model_mv of the model bench) runs the regulation loop clock by clock
+with the ripple bench's stimulus: 50 uA, the 50 mV, 1 MHz square wave on vdd in the phase that
+the bench gives it against the clock, and 200 clocks after 40. Besides the stage equations it
+carries the terms below, each from a block run of the same corner.
+
+| term | parameter | block run |
+|---|---|---|
+| shot charge landing through M3 over the window, so the peak lies inside it | Ron3, C2 + Cs2, Cout | switches, caps, output |
+| backflow from vout into n2 as b2 falls, after the window and before the decision | q_back | open loop at 2.0 V, output charge in the 5 ns after p2 falls |
+| decision on vout as it is one comparator delay after the rising edge | delay | comparator |
+| divider current, drawn from vout with the load | i_div | output |
+| supply step moving n1 through C1's bottom plate in p1, shared into n2 by M2 | C1, Cs1, Vphi1 | caps, open loop |
+
+| corner | ripple bench, mV | model, mV | model, no square wave, mV | model over the wave's 20 phases, mV |
+|---|---|---|---|---|
+| tt | to be filled | to be filled | to be filled | to be filled |
+| ss_cold | to be filled | to be filled | to be filled | to be filled |
+| ss_hot | to be filled | to be filled | to be filled | to be filled |
+| ff_hot | to be filled | to be filled | to be filled | to be filled |
+
+At ff_hot one slice carries the load and fires in two clocks of three. While the supply is low,
+that pattern loses charge slowly and vout drifts through the trip, so three low samples in a row
+set the strength state and both slices fire once. That shot sets the peak and about doubles the
+peak to peak. Whether it comes within the 200 clocks depends on about 1 % of the shot charge,
+so the divider's current (3 % of the load) decides it and is part of the model. At ss_cold and
+ss_hot both slices fire on every low sample, and the peak to peak is one clock of droop plus one
+double shot.
+
+The model leaves out two effects that move the ripple by less than 0.1 mV. The reservoir's
+capacitance changes by less than 0.1 % from 1.97 to 2.03 V (the output block run at those
+points, ss_cold and ff_hot). The supply grid lets the pins dip by 2.5 mV for one slice and 6 mV
+for both for about 3 ns as the window opens, and the pins have recovered before the transfers
+settle (the ripple bench at ff_hot with its waveforms saved, commit 1d29979).
+
 ## Start-up and power-down
 
 When pd falls, the controller holds every shot for 16 clocks while an NMOS bypass with a
@@ -121,6 +157,22 @@ The start-up, load steps and power-down at tt are the rail bench (`make typ`).
 The open-loop output against load at tt is `make vi`, the pump core, drivers and non-overlap
 with vout forced from vdd to 3.3 V. This is characterisation only: at the fast corner the
 open-loop output passes 3 V, beyond what the rail ever lets a device see.
+
+## Simulating the rail
+
+The rail's netlists run in ngspice 45 with the kit's models. netlist/ctrl.sp runs the controller's
+RTL through d_cosim (build/ctrl.vvp, `make build/ctrl.vvp`), and `set xtrtol=7` in the simulator's
+start-up file keeps the XSPICE devices from tightening the step control of the whole circuit.
+netlist/ctrl_cells.sp is the same controller in the kit's cells, which costs about six times the
+run time.
+
+A transient of the rail must limit its step to 0.2 ns (`.tran 0.5n T 0 0.2n`). A longer step
+taken across the comparator's regeneration can leave Newton with an iterate far outside the
+rails, and ngspice retries the step from that iterate, so the kit's OSDI models keep returning
+NaN and the run stops with "timestep too small". At 0.25 ns a comparator deck stopped at ff,
+1.32 V and -20 C, the fastest case in the operating range. Design failures met on the way,
+"Timestep too small: the cause", has the runs. The plain bench checks the limit at every corner
+with an ideal supply and clock and no breakpoints.
 
 ## Layout
 

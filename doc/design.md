@@ -182,6 +182,8 @@ rail, so the drawn core's extracted netlist is what it measures:
 | offset, delay | the comparator with the rail's source impedances, no mismatch, 2 mV of overdrive |
 | ratio | the divider at 2.0 V |
 | Cout | the 100 pF load, the reservoir and the divider at 2.0 V |
+| i_div | the divider's current from vout at 2.0 V |
+| q_back | charge a slice takes back from vout as b2 falls, the output charge of the open-loop run in the 5 ns after p2 falls |
 | q_ovh | supply charge a slice shot beyond 3 times its output charge, open loop at 2.0 V |
 | i_fixed | clock path, comparator, divider (its current from vout counted three times) and the controller's kit cells in a clock with no shot |
 
@@ -193,7 +195,11 @@ clock: the comparator decides at the rising edge on the output at that time (a d
 than half a clock misses the sample), the controller's rules pick the slices, each firing slice
 shares charge through its three switches, and the load drains Cout through the whole clock. The
 efficiency counts 3 times the load current, q_ovh a slice shot and i_fixed. The ripple under
-supply noise runs the same loop with a 50 mV, 1 MHz square wave on vdd.
+supply noise runs the same loop with a 50 mV, 1 MHz square wave on vdd, in the phase that the
+ripple bench gives it, with the shot's charge landing through M3 over the window, the backflow
+q_back leaving vout before the decision, the decision taken one comparator delay after the edge,
+the divider's current drawn with the load, and each supply step moving n1 through C1's bottom
+plate.
 
 The model bench compares the open-loop output at 50 uA with the transistors' (the open-loop deck:
 pump core, drivers and non-overlap, vout forced at points that bracket 50 uA), and gives the
@@ -231,3 +237,51 @@ sf_cold_lo first stopped with "timestep too small" 4.2 ns after a falling clock 
 to the second set of breakpoints in the rail and regulation decks (Design failures met on the way,
 "Timestep too small at the comparator's decision, again"); its row is the rerun with them, on
 commit 0b88a9a.
+
+## Controller's cells in the regulation bench
+
+The reg bench (benches/reg.py) counts the controller's kit cells in efficiency and supply
+current without putting them in the loop, which costs about six times the rail run. It runs the
+rail with the controller as RTL (benches/reg.sp with regfixture.inc). At 50 uA, the load of the
+efficiency and supply-current rows, it then runs netlist/ctrl_cells.sp alone at the same corner
+in benches/model/controller.sp, the deck that the model bench uses for the controller's share of
+i_fixed: pd released, the start-up hold and ready, then 12 clocks of regulation with the
+ctrlpower bench's comparator pattern (seven low samples in twelve, three of them with both
+slices). The cells' mean supply current over those 12 clocks, with the charge that their clock
+pin takes from its buffer, is added over the rail's window:
+
+    eff_pct = vout_mean iload T / (E_rail + vdd I_cells T)        idd_ua = I_rail + I_cells
+
+The parts are printed as eff_rtl_pct, idd_rail_ua and idd_cells_ua, with the seconds of each run
+(rail_s, cells_s). idd_skip_ua counts the cells' current in the clocks without a shot. At 5 uA
+the bench prints the rail's own figures only (vout_mean_v, eff_rtl_pct, idd_rail_ua), because
+the cells' current follows the pattern of samples: replayed on a 5 uA run's own waveforms at tt
+the cells drew 3.03 uA, against 4.62 uA at 50 uA.
+
+The cells' run covers 40 clocks and takes about a minute and a half. A replay of the cells on the
+rail's own ckc, cmp, pd and supply through the whole run (PWL copies of the four waveforms,
+estimated loads on the outputs, the charge into the clk and cmp pins counted) counts the run's
+exact pattern, but took as long as the rail run again: about 80 time points a clock, each of
+which evaluates 848 PSP devices against the rail's 223. It was run as the reference below.
+
+### Agreement with the cells in the loop
+
+The three were run at 50 uA on the regulation fixture of commit 1d29979 (breakpoints, 40 clocks
+of settling). The cells in the loop are the reg deck with the ctrl subcircuit replaced by
+netlist/ctrl_cells.sp and the kit's standard-cell netlist, run in plain ngspice. The replay is
+the bench of that reference, run in a copy of that tree (`signoff sim signoff/dogpump.toml reg
+--corner C --at iload=50u`). The bench's figures combine the same tree's rail with the cells'
+regulation current of this bench's run at the corner (4.3587 uA at tt, 6.0852 uA at ff_hot),
+which does not depend on the fixture.
+
+| corner | efficiency %: in the loop, replay, bench | supply current uA: in the loop, replay, bench | RTL alone, % and uA | seconds: in the loop, rail, replay |
+|---|---|---|---|---|
+| tt | 41.456, 41.446, 41.500 | 201.37, 201.41, 201.14 | 42.421, 196.78 | 2227, 369, 467 |
+| ff_hot | 36.040, 36.055, 36.058 | 210.14, 210.04, 210.02 | 37.136, 203.94 | 2367, 418, 455 |
+
+The bench's method is within 0.05 points of efficiency and 0.25 uA of supply current of the cells
+in the loop at both corners, and the replay within 0.015 points and 0.10 uA. Seconds are wall
+time on the 8-core machine with other simulations running. Only these two corners at 50 uA were
+compared. On the current fixture the bench gives 40.52 % and 205.82 uA at tt and 36.02 % and
+210.16 uA at ff_hot (`signoff sim signoff/dogpump.toml reg --corner C --at iload=50u`, working
+tree on 1d29979).

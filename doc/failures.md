@@ -332,5 +332,58 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
 - Cause: 848 kit transistors beside the rail's 223. The time points rose only 1-2 %, but
   ngspice evaluates every OSDI device at every Newton iteration, so an iteration cost 5.6 times
   as much. A flop that does not switch costs as much as one that does.
-- Fix: none within the run-time budget yet; the regulation runs keep the RTL, and the figures
-  with the cells stand in signoff/pending (ctrl_cells_power).
+- Fix: the regulation runs keep the RTL, and at 50 uA the reg bench adds the cells' own
+  regulation current at the corner, from a 40-clock run of the cells alone (design reference,
+  "Controller's cells in the regulation bench"). A replay of the cells on the rail's waveforms
+  through the whole run agreed as well but cost as much as the rail run again.
+
+## Timestep too small: the cause
+- Symptom: the stops of the three notes above, and a held-out plain regulation deck (ideal
+  supply and 0.2 ns clock, no breakpoints) that stopped at ss_cold 3.4 ns after a rising edge.
+  Every stop came while the comparator decided, and each moved or vanished with any small change
+  to the deck.
+- Cause: a deck of the comparator alone, fed as in the rail (fb from the divider on a 2.0 V
+  +-8 mV sine, vref_f from refrc, the clock through 2 kohm) and with no XSPICE device, stopped in
+  6 of 9 runs of 40 us at tt and ff_hot, each about 1.06 ns after a rising edge, with the step
+  cut to 6.25e-22 s and "trouble with node ckc". With `set ngdebug` every retry of the step
+  reports "node ckc is nan": the solution vector holds NaN, and ckc is only the first node
+  tested. Two things combine.
+  1. The step before the stop was 0.2 ns, taken while the latch's outputs sat near the trip
+     point (o1 and o2 at 0.70 V, 5 mV apart). A step that much longer than the latch's
+     regeneration time leaves the Newton system nearly singular in the latch's differential
+     mode, so an iterate lands far outside the rails, where a device model overflows.
+  2. ngspice retries a rejected step from the failed iterate, and the kit's OSDI models (PSP
+     transistors, r3_cmc resistors) take their terminal voltages from that vector, with none of
+     the prediction from past points that the built-in devices make. Once it holds NaN, every
+     retry is NaN, down to the least step.
+  The threshold is sharp. A step limit of 0.3 ns stopped all three ff_hot runs, and 0.25 ns ran
+  nine of nine at tt, ss_cold and ff_hot but stopped four of four at ff with 1.32 V and -20 C,
+  the fastest comparator in the specification's range. 0.2 ns ran all four there, 800 decisions
+  each. 40 fF more on each latch output (a longer regeneration time) ran nine of nine at 0.5 ns.
+  itl4 of 10, 20 or 50 stopped at the same time point, so the overflow comes within ten
+  iterations. The controller's d_cosim device is not needed, and the bridge delays and loads of
+  the first fix only moved the stop.
+- Fix: not in the circuit. The 40 fF that would make 0.5 ns steps safe cost about 1.4 uA of
+  supply at tt, and the comparator is already over its current budget. Every transient of the
+  rail now runs with a step limit of 0.2 ns (`.tran 0.5n T 0 0.2n`), and the breakpoints are
+  gone. The regulation deck at tt and 50 uA then takes 82590 time points against 91990 with the
+  breakpoints, for the same figures (2.0002 V, 42.39 % against 42.42 %, 196.9 uA against
+  196.8 uA; `signoff sim` of copies of both decks on the same tree). The datasheet gives the
+  same limit to integrators, and the plain bench (benches/plain.sp: ideal supply and clock, no
+  breakpoints, 40 clocks of regulation at 50 uA) runs at every corner under the row
+  plain_shots.
+
+## Regulation benches: the divider started from 0 V
+- Symptom: the model's ripple at ss_cold was 26.5 mV against 34.6 mV from the ripple bench
+  (`signoff sim signoff/dogpump.toml ripple --corner ss_cold`, step-limited fixture), with the
+  shots of both agreeing clock by clock.
+- Cause: the regulation fixture pre-charged vout from 0 to 2.0 V at the start with every other
+  node at 0 V. The compensated divider shares such a step in the ratio of its capacitances, so fb
+  started about 15 mV below half of vout at the slow corners and settled with a time constant of
+  about 3 us, while the window opens 3.1 us in. Read as vout - 2 (fb - vref_f), the trip fell from
+  2012.4 mV at clock 40 to 2001.0 mV at clock 230, so the bench's peak came early in the window and
+  its trough late. The reg bench's mean at the slow corners carried the same drift.
+- Fix: the fixture holds the divider's string at its shares of 2.0 V through switches until pd
+  falls, as it holds vref_f. fb is then within 0.04 mV of half of vout from 0.2 us on (divider
+  alone at ss_cold), and the ripple bench gave 28.2 mV at ss_cold and 27.2 mV at ss_hot, where
+  the whole run of d7c251e had given 34.5 and 31.9 mV.
