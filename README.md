@@ -36,34 +36,34 @@ sample and slice b with it while its strength state is set.
 
 All figures below come from one whole run, `bash .ci/run` (which calls `make test`: the
 measurement and model tests, `signoff run signoff/pumpcore.toml`, then `signoff run
-signoff/dogpump.toml`) on a clean clone of commit d7c251e with an empty HOME, 8 cores: 17 min
-51 s, 116.5 core-minutes. Both verdicts were **SIGNOFF PASS**, exit 0. Items still open stand in
-signoff/pending (the stretch row, which gates nothing, the controller's kit cells in the
-regulation benches, run time shares, and the tub rings that lvs cannot compare). Later commits
-change only the documentation, the plots, model/report.py (it skipped a planted fault's runs
-wrongly) and the Makefile (stale targets that overrode `make vi` and `make model`).
+signoff/dogpump.toml`) on a clean clone of commit ad2b90d with an empty HOME, 8 cores: 28 min
+42 s, 177.7 core-minutes. Both verdicts were **SIGNOFF PASS**, exit 0. Items still open stand in
+signoff/pending (the stretch row, which gates nothing, the run time, and the tub rings that lvs
+cannot compare). Later commits change only the documentation, the plots, the pending list and
+the wording of one row's reason in signoff/dogpump.toml.
 
-Every rail bench (reg, ripple, rail, bootsw) runs the drawn pump core's extracted netlist
+Every rail bench (reg, ripple, rail, plain, bootsw) runs the drawn pump core's extracted netlist
 (capacitance, from Magic), with the tub capacitance that no extraction brings added in the rail.
 The other blocks (non-overlap, drivers, divider, reference filter, comparator, output stage) are
-schematics with estimated wire loads, and the controller runs as RTL through d_cosim, so its
-kit cells are not yet counted in efficiency and supply current. signoff's table labels every
-dogpump row "on the schematic" because some blocks of each run are schematics; pumpcore's own
-rows are labelled "layout".
+schematics with estimated wire loads. The controller runs as RTL through d_cosim in the rail, and
+at 50 uA the reg bench adds the regulation current of its kit cells at the same corner, so
+efficiency and supply current count them (doc/design.md, Controller's cells in the regulation
+bench). signoff's table labels every dogpump row "on the schematic" because some blocks of each
+run are schematics; pumpcore's own rows are labelled "layout".
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| vout_mean, 5 uA | 1.92 to 2.08 V | 2.0058 | 2.0065 | 2.0049 | 2.0067 | met (extracted core) |
-| vout_mean, 50 uA | 1.92 to 2.08 V | 2.0002 | 1.9996 | 1.9982 | 1.9969 | met (extracted core) |
+| vout_mean, 5 uA | 1.92 to 2.08 V | 2.0038 | 2.0023 | 2.0026 | 2.0058 | met (extracted core) |
+| vout_mean, 50 uA | 1.92 to 2.08 V | 1.9982 | 1.9953 | 1.9955 | 1.9960 | met (extracted core) |
 | cmp_offset | -12 to 12 mV | -8.88 / +7.72 (mean -/+ 3 sigma, 50 samples) | - | - | - | met |
-| ripple | at most 60 mV | 36.68 | 34.53 | 31.88 | 41.07 | met (extracted core) |
-| efficiency | at least 35 % | 42.42 | 45.52 | 44.76 | 37.14 | met (extracted core) |
-| efficiency_typ (stretch) | at least 45 % | 42.42 | - | - | - | missed, gates nothing (pending) |
-| startup | at most 10 us | - | 4.461 | - | - | met (extracted core) |
-| overstress | at most 3.3 V | 2.743 | 2.564 | 2.562 | 2.879 | met (extracted core) |
-| supply_current | at most 360 uA | 196.8 | - | - | - | met (extracted core) |
+| ripple | at most 60 mV | 36.81 | 28.80 | 27.54 | 41.44 | met (extracted core) |
+| efficiency | at least 35 % | 40.52 | 44.49 | 43.52 | 36.02 | met (extracted core, controller's cells counted) |
+| efficiency_typ (stretch) | at least 45 % | 40.52 | - | - | - | missed, gates nothing (pending) |
+| startup | at most 10 us | - | 4.510 | - | - | met (extracted core) |
+| overstress | at most 3.3 V | 2.744 | 2.565 | 2.563 | 2.881 | met (extracted core) |
+| supply_current | at most 360 uA | 205.8 | - | - | - | met (extracted core, controller's cells counted) |
 | model_openloop | -5 to 5 % | -0.16 | -0.24 | +0.19 | +0.12 | met (model against transistors, extracted core) |
-| model_mean (5, 20, 50 uA; offset -12/+12 mV) | 1.92 to 2.08 V | 1.9734-2.0284 | 1.9707-2.0266 | 1.9708-2.0266 | 1.9710-2.0303 | met (model) |
+| model_mean (5, 20, 50 uA; offset -12/+12 mV) | 1.92 to 2.08 V | 1.9752-2.0284 | 1.9727-2.0267 | 1.9729-2.0266 | 1.9729-2.0301 | met (model) |
 | r2_m1_gate_drive | at least 0.97 V | 1.146 | 1.043 | 1.040 | 1.251 | met (extracted core) |
 | r2_m2_gate_drive | at least 0.97 V | 1.074 | 1.016 | 1.009 | 1.211 | met (extracted core) |
 | r2_m3_gate_drive | at least 0.97 V | 1.090 | 0.984 | 0.977 | 1.197 | met (extracted core) |
@@ -72,10 +72,11 @@ rows are labelled "layout".
 | dead_time | 1 to 2 ns | 1.361 | 1.884 | 1.790 | 1.155 | met (schematic) |
 | window_delay | at least 4 ns | 4.670 | 5.920 | 5.492 | 4.332 | met (schematic) |
 | pd_state | at most 50 mV | 0.0005 | 0.0006 | 0.0007 | 0.0051 | met (schematic) |
-| lv_overstress | at most 1.45 V | 1.287 | 1.173 | 1.161 | 1.429 | met (extracted core) |
-| well_forward_bias | at least -0.3 V | -0.056 | -0.079 | -0.066 | -0.039 | met (extracted core) |
-| bypass_gap | at most 100 mV | 4.99 | 19.55 | 14.62 | 2.92 | met (extracted core) |
+| lv_overstress | at most 1.45 V | 1.286 | 1.172 | 1.161 | 1.426 | met (extracted core) |
+| well_forward_bias | at least -0.3 V | -0.056 | -0.080 | -0.069 | -0.041 | met (extracted core) |
+| bypass_gap | at most 100 mV | 4.98 | 19.54 | 14.62 | 2.92 | met (extracted core) |
 | divider_ratio | -0.4 to 0.4 % | -0.235 / +0.219 (mean -/+ 3 sigma, 50 samples) | - | - | - | met (schematic) |
+| plain_shots | at least 1 shot | 36 | 54 | 54 | 26 | met (extracted core, plain deck) |
 | ctrl_supply | at most 5 uA | 4.131 | - | - | - | met (kit cells, schematic) |
 | logic_failures | at most 0 cases | 0 (no corner bears on the RTL) | - | - | - | met |
 | cocotb_failures | at most 0 checks | 0 | 0 | 0 | 0 | met (RTL on the model's plant) |
@@ -91,67 +92,79 @@ clean (the kit's main and maximal KLayout decks), lvs match, area 32557 um^2 (28
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | core_current (open-loop output current at 2.0 V, both slices every clock) | at least 55 uA | 106.03 | 72.83 | 73.15 | 140.28 | met (layout) |
-| ring_check (tub rings and p-wells against the bulks of the extracted devices) | at most 0 | 0 (one run: no corner bears on it) | - | - | - | met (layout) |
+| ring_check (tub rings and p-wells against the bulks of the extracted devices) | at most 0 | 0 | 0 | 0 | 0 | met (layout) |
 
 Planted faults, each a patch under tests/faults/ applied to a copy: wrong_ring (a tub ring on
 the wrong net) fails ring_check; short_dead_time (the non-overlap delay cut short) fails
 dead_time; shot_after_high (the controller fires after a high sample) fails logic_failures;
 weak_p2b_buffer (a p2b buffer drawn at a delay inverter's size, so M1 and M3 turn off after the
-plates move and conduct back) fails model_openloop at tt, ss_cold and ss_hot. All four were
-caught in the run.
+plates move and conduct back) fails model_openloop. All four were caught in the run.
 
 Other figures of the same run, from the run folders' logs:
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| reg shots in 200 clocks, 50 uA / 5 uA | 172 / 20 | 252 / 28 | 256 / 29 | 130 / 16 |
-| reg q_shot_pc (load charge a shot), 50 uA | 2.907 | 1.984 | 1.953 | 3.846 |
-| reg idd_skip_ua (clocks with no shot), 50 uA | 11.16 | 9.34 | 9.86 | 15.59 |
-| reg idd_ua, 5 uA | 32.15 | 30.25 | 31.53 | 38.18 |
-| reg eff_pct, 5 uA | 26.02 | 30.72 | 29.45 | 19.92 |
-| rail idd_pd_ua (power-down) | 0.292 | 0.108 | 0.494 | 0.791 |
-| rail t_settle_us | 2.808 | 4.461 | 4.460 | 2.106 |
+| reg shots in 200 clocks, 50 uA / 5 uA | 176 / 21 | 252 / 29 | 258 / 31 | 130 / 17 |
+| reg q_shot_pc (load charge a shot), 50 uA | 2.841 | 1.984 | 1.938 | 3.846 |
+| reg idd_cells_ua (controller's kit cells in regulation), 50 uA | 4.359 | 3.683 | 3.703 | 6.085 |
+| reg eff_rtl_pct (controller as RTL, cells not counted), 50 uA | 41.40 | 45.29 | 44.29 | 37.10 |
+| reg idd_skip_ua (clocks with no shot, cells counted), 50 uA | 15.55 | 13.02 | 13.56 | 21.66 |
+| reg idd_rail_ua, 5 uA (cells not counted) | 33.30 | 31.09 | 33.12 | 39.59 |
+| reg eff_rtl_pct, 5 uA (cells not counted) | 25.09 | 29.83 | 28.00 | 19.21 |
+| rail idd_pd_ua (power-down) | 0.297 | 0.111 | 0.499 | 0.798 |
+| rail t_settle_us | 2.808 | 4.510 | 4.460 | 2.106 |
+| model ripple_model_mv (ripple bench above) | 33.56 | 26.48 | 26.59 | 38.57 |
 | ctrlpower tcq_ns (clock to shot, kit cells) | 0.312 | - | - | - |
 
 Efficiency and supply current are read from the supply charge and energy that the simulator
-itself integrates (two 1 nF integrators in the reg deck). Design targets still open beside the
-rows: efficiency 37.1 % at ff_hot against the 40 % design target, and the comparator's current
-(about 5.8 uA at tt) against its 5 uA budget.
+itself integrates (two 1 nF integrators in the reg deck). At tt the skip pattern repeats about
+every 60 clocks, and the 200-clock window holds three and a third of them, so where the window
+starts moves the tt figures by about a point: the same circuit read 42.4 % with the window 40
+clocks after the pre-charge opens (commit d7c251e's run, before the controller's cells were
+counted) and 41.4 % with it 20 clocks after. Design targets still open beside the rows:
+efficiency 36.0 % at ff_hot against the 40 % design target, and the comparator's current (about
+5.8 uA at tt) against its 5 uA budget.
 
 ![rail at tt: start-up, load steps, power-down](doc/rail_typ.png)
 
-The plot is benches/plot_rail.py on the rail bench at tt (`make typ` redraws it).
+The plot is benches/plot_rail.py on the rail bench at tt of the same run (`make typ` redraws it).
 
 ### Run time
 
 Simulation time of the same run, as .ci/run prints it (one run is one ngspice process on one
-core; the eight cores ran eight at a time):
+core; the eight cores ran eight at a time). The planted faults' own folders, which wrap their
+runs, are no longer counted a second time.
 
 | bench | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| pumpcore/corecurrent, ringcheck | 8 | 0.4 | 0.13 |
-| boost2x | 4 | 0.2 | 0.06 |
-| bootsw | 4 | 1.7 | 0.45 |
-| ctrlpower | 1 | 1.9 | 1.89 |
-| divratio | 50 | 0.1 | 0.00 |
-| nonoverlap | 4 | 2.2 | 0.55 |
-| offset | 50 | 4.2 | 0.10 |
-| rail | 4 | 22.5 | 5.96 |
-| reg | 8 | 35.2 | 5.15 |
-| ripple | 4 | 18.3 | 4.86 |
-| model (block runs, model, cocotb) | 4 | 8.1 | 2.06 |
-| flow (one thread, run once a corner) | 4 | 5.8 | 1.48 |
-| logic, reset | 8 | 0.1 | 0.02 |
-| planted faults (their runs, and the faults' own folders counted again) | 20 | 15.5 | 4.17 |
-| all | 173 | 116.5 | |
+| pumpcore/corecurrent, ringcheck, wrong_ring | 12 | 0.8 | 0.18 |
+| boost2x | 4 | 0.5 | 0.14 |
+| bootsw | 4 | 3.1 | 0.78 |
+| ctrlpower | 1 | 2.9 | 2.88 |
+| divratio | 50 | 0.2 | 0.01 |
+| nonoverlap | 4 | 3.7 | 1.08 |
+| offset | 50 | 6.2 | 0.21 |
+| plain | 4 | 6.1 | 1.67 |
+| rail | 4 | 36.3 | 9.76 |
+| reg (rail, and the controller's cells at 50 uA) | 8 | 57.5 | 9.26 |
+| ripple | 4 | 27.5 | 7.41 |
+| model (block runs, model, cocotb) | 4 | 14.2 | 3.66 |
+| flow (one run) | 1 | 2.2 | 2.19 |
+| logic, reset | 2 | 0.0 | 0.02 |
+| planted faults short_dead_time, shot_after_high, weak_p2b_buffer | 9 | 16.5 | 3.52 |
+| all | 161 | 177.7 | |
 
-On two cores this is about 58 minutes of simulation, within CI's 120. The simulator runs with
-gear integration, reltol 1e-3 and `set xtrtol=7`, which keeps the default trtol that the
-controller's XSPICE devices would otherwise cut to 1 for the whole circuit. The rail and
-regulation decks also place breakpoints where the circuit switches fast (doc/failures.md), which
-costs about 60 % more time points than none but keeps ngspice from stopping with "timestep too
-small". A regulation run takes 4.7-6.0 minutes against the 3 minutes that the run-time budget gives
-it (pending: runtime, with the attempts).
+The whole run is over its 100 core-minute budget (pending: runtime, with the attempts). This
+machine ran the benches that did not change about 1.6 times slower than the machine of the
+d7c251e run (model 14.2 against 8.1 core-minutes, offset 6.2 against 4.2), so that run's 116.5
+would print about 185 here. The controller's cells add 8.2 core-minutes and the plain bench 6.1.
+On two cores the run is about 90 minutes of simulation, within CI's 120. The simulator runs with gear integration,
+reltol 1e-3 and `set xtrtol=7`, which keeps the default trtol that the controller's XSPICE
+devices would otherwise cut to 1 for the whole circuit. Every transient of the rail limits its
+step to 0.2 ns: a longer step across the comparator's regeneration can leave Newton with an
+iterate far outside the rails, from which ngspice retries the step and the kit's OSDI models keep
+returning NaN (doc/failures.md, "Timestep too small: the cause"). That replaces the breakpoints
+of earlier commits, and the regulation deck takes about 10 % fewer time points than with them.
 
 ## Set-up and use
 
@@ -214,7 +227,7 @@ While designing, run one bench at one corner:
 ## Verification
 
 Besides signoff's checks, tests/test_measure.py tests the project's own measurements
-(benches/rawfile.py, rail_post.py, reg_post.py) on synthetic raw files with known answers: a
+(benches/rawfile.py, rail_post.py, reg_post.py, reg.py) on synthetic raw files with known answers: a
 planted terminal pair over 3.3 V found and named, wells below the substrate, a settle time,
 unequal values in both orders wherever a worst is picked, an extracted-style netlist with plain C
 and R elements inside a block, the skip-only current at two scales, and missing, truncated and

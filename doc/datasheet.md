@@ -49,28 +49,27 @@ pins, and the clock through 200 ohm with 0.2 ns edges.
 ## Electrical characteristics
 
 Every figure below comes from one whole sign-off run, `bash .ci/run` on a clean clone of commit
-d7c251e (8 cores, 17 min 51 s), from signoff's spec/values.csv and the run folders' logs. The
+ad2b90d (8 cores, 28 min 42 s), from signoff's spec/values.csv and the run folders' logs. The
 corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C) and ff_hot
 (ff, 1.32 V, 85 C), with rhigh and MIM at their matching extremes. "Extracted" figures simulate
 the drawn pump core's extracted netlist (capacitance) in the rail, with the other blocks as
 schematics; "schematic" figures come from block benches; "model" figures from model/pump.py with
-its parameters measured at the same corner. The controller runs as RTL in the rail benches, so
-efficiency and supply current below leave out its kit cells, which draw 4.1 uA at tt in
-regulation (ctrlpower); run by hand with the cells, efficiency was 41.5 % at tt and 36.0 % at
-ff_hot, and supply current 201.4 uA at tt.
+its parameters measured at the same corner. The controller runs as RTL in the rail benches. At
+50 uA, efficiency and supply current add the regulation current of its kit cells at the corner
+(3.7 to 6.1 uA); at 5 uA they leave the cells out.
 
 | parameter | conditions | min | typ (tt) | max | limit | source |
 |---|---|---|---|---|---|---|
-| mean output | 5 uA, 200 clocks | 2.0049 | 2.0058 | 2.0067 | 1.92 to 2.08 V | extracted |
-| mean output | 50 uA, 200 clocks | 1.9969 (ff_hot) | 2.0002 | 2.0002 (tt) | 1.92 to 2.08 V | extracted |
-| mean output | 5-50 uA, comparator offset at -12 and +12 mV | 1.9707 | | 2.0303 | 1.92 to 2.08 V | model |
-| output ripple | 50 uA, 50 mV 1 MHz square wave on vdd | 31.9 | 36.7 | 41.1 | at most 60 mV pp | extracted |
-| efficiency | 50 uA | 37.1 (ff_hot) | 42.4 | 45.5 (ss_cold) | at least 35 % | extracted |
-| efficiency | 5 uA | 19.9 (ff_hot) | 26.0 | 30.7 (ss_cold) | | extracted |
-| supply current | 50 uA | | 196.8 | | at most 360 uA | extracted |
-| supply current | 5 uA | 30.3 (ss_cold) | 32.1 | 38.2 (ff_hot) | | extracted |
-| supply current, power-down | pd high | 0.11 (ss_cold) | 0.29 | 0.79 (ff_hot) | | extracted |
-| start-up time | pd falling to inside the band, 50 uA, 1.08 V, -20 C | | | 4.46 | at most 10 us | extracted |
+| mean output | 5 uA, 200 clocks | 2.0023 (ss_cold) | 2.0038 | 2.0058 (ff_hot) | 1.92 to 2.08 V | extracted |
+| mean output | 50 uA, 200 clocks | 1.9953 (ss_cold) | 1.9982 | 1.9982 (tt) | 1.92 to 2.08 V | extracted |
+| mean output | 5-50 uA, comparator offset at -12 and +12 mV | 1.9727 | | 2.0301 | 1.92 to 2.08 V | model |
+| output ripple | 50 uA, 50 mV 1 MHz square wave on vdd | 27.5 (ss_hot) | 36.8 | 41.4 (ff_hot) | at most 60 mV pp | extracted |
+| efficiency | 50 uA, controller's cells counted | 36.0 (ff_hot) | 40.5 | 44.5 (ss_cold) | at least 35 % | extracted |
+| efficiency | 5 uA, controller as RTL | 19.2 (ff_hot) | 25.1 | 29.8 (ss_cold) | | extracted |
+| supply current | 50 uA, controller's cells counted | | 205.8 | | at most 360 uA | extracted |
+| supply current | 5 uA, controller as RTL | 31.1 (ss_cold) | 33.3 | 39.6 (ff_hot) | | extracted |
+| supply current, power-down | pd high | 0.11 (ss_cold) | 0.30 | 0.80 (ff_hot) | | extracted |
+| start-up time | pd falling to inside the band, 50 uA, 1.08 V, -20 C | | | 4.51 | at most 10 us | extracted |
 | largest terminal voltage, any device | start-up, load steps, power-down | 2.56 | 2.74 | 2.88 | at most 3.3 V | extracted |
 | largest terminal voltage, thin oxide | same | 1.16 | 1.29 | 1.43 | at most 1.45 V | extracted |
 | comparator offset | mean -/+ 3 sigma, 50 samples | -8.88 | | +7.72 | within +-12 mV | schematic |
@@ -81,14 +80,17 @@ ff_hot, and supply current 201.4 uA at tt.
 | controller supply | regulation, kit cells | | 4.13 | | at most 5 uA | schematic (kit cells) |
 | controller clock to shot | slow corner, routed | | | 1.09 | at most 3 ns | flow |
 
+At tt the controller's skip pattern repeats about every 60 clocks, so the 200-clock window holds
+three and a third of them, and where it starts moves efficiency by about a point.
+
 The model's parameters at each corner (`make model` prints the same table):
 
 | corner | C1, C2 pF | Cs1, Cs2 fF | Ron M1/M2/M3 ohm | qb2, qb3 fC | offset mV | delay ns | open loop at 50 uA, transistors V | model V | error % | model mean V (5-50 uA, +-12 mV) | model efficiency % |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.020, 4.020 | 110, 148 | 241/258/276 | 223, 189 | +0.04 | 1.66 | 2.7914 | 2.7868 | -0.16 | 1.9734 to 2.0284 | 40.8 |
-| ss_cold | 3.620, 3.620 | 111, 136 | 342/392/448 | 167, 149 | -0.01 | 2.70 | 2.3908 | 2.3850 | -0.24 | 1.9707 to 2.0266 | 44.2 |
-| ss_hot | 3.622, 3.622 | 108, 142 | 464/487/541 | 171, 154 | +0.05 | 2.95 | 2.3765 | 2.3811 | +0.19 | 1.9708 to 2.0266 | 43.5 |
-| ff_hot | 4.421, 4.421 | 106, 145 | 217/219/231 | 297, 230 | -0.02 | 1.27 | 3.1777 | 3.1814 | +0.12 | 1.9710 to 2.0303 | 36.1 |
+| tt | 4.020, 4.020 | 110, 148 | 241/258/276 | 223, 189 | +0.04 | 1.66 | 2.7914 | 2.7868 | -0.16 | 1.9752 to 2.0284 | 40.7 |
+| ss_cold | 3.620, 3.620 | 111, 136 | 342/392/448 | 167, 149 | -0.01 | 2.70 | 2.3908 | 2.3850 | -0.24 | 1.9727 to 2.0267 | 44.1 |
+| ss_hot | 3.622, 3.622 | 108, 142 | 464/487/541 | 171, 154 | +0.05 | 2.95 | 2.3765 | 2.3811 | +0.19 | 1.9729 to 2.0266 | 43.4 |
+| ff_hot | 4.421, 4.421 | 106, 145 | 217/219/231 | 297, 230 | -0.02 | 1.27 | 3.1777 | 3.1814 | +0.12 | 1.9729 to 2.0301 | 36.0 |
 
 ### Ripple, model and transistors
 
@@ -107,10 +109,13 @@ carries the terms below, each from a block run of the same corner.
 
 | corner | ripple bench, mV | model, mV | model, no square wave, mV | model over the wave's 20 phases, mV |
 |---|---|---|---|---|
-| tt | to be filled | to be filled | to be filled | to be filled |
-| ss_cold | to be filled | to be filled | to be filled | to be filled |
-| ss_hot | to be filled | to be filled | to be filled | to be filled |
-| ff_hot | to be filled | to be filled | to be filled | to be filled |
+| tt | 36.81 | 33.56 | 31.33 | 33.14 to 33.67 |
+| ss_cold | 28.80 | 26.48 | 25.32 | 26.12 to 26.56 |
+| ss_hot | 27.54 | 26.59 | 25.49 | 26.14 to 26.62 |
+| ff_hot | 41.44 | 38.57 | 24.54 | 38.39 to 41.29 |
+
+Both come from the whole run of ad2b90d, the bench from spec/values.csv and the model from the
+model bench's log at each corner. The model lies 3 to 9 % under the bench at every corner.
 
 At ff_hot one slice carries the load and fires in two clocks of three. While the supply is low,
 that pattern loses charge slowly and vout drifts through the trip, so three low samples in a row
@@ -187,6 +192,6 @@ nBuLay tub and NWell ring. The other blocks are schematics at this release.
 
 `signoff run signoff/pumpcore.toml` gave SIGNOFF PASS (drc clean on the kit's main and maximal
 decks, lvs match, every ring on its net) and `signoff run signoff/dogpump.toml` gave SIGNOFF PASS
-in the same run. What stands open (signoff/pending): efficiency at typical against the 45 %
-stretch row (42.4 %), the controller's kit cells in the regulation benches, and the rings that
-no device's bulk lets lvs compare, which the project's own ring check covers.
+in the same run of ad2b90d. What stands open (signoff/pending): efficiency at typical against
+the 45 % stretch row (40.5 %), the run time of the whole sign-off run against its budget, and the
+rings that no device's bulk lets lvs compare, which the project's own ring check covers.

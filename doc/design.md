@@ -236,7 +236,8 @@ ff_hot_lo, 0.979 V at fs_cold_lo and 0.987 V at sf_cold_lo. The rail run at
 sf_cold_lo first stopped with "timestep too small" 4.2 ns after a falling clock edge, which led
 to the second set of breakpoints in the rail and regulation decks (Design failures met on the way,
 "Timestep too small at the comparator's decision, again"); its row is the rerun with them, on
-commit 0b88a9a.
+commit 0b88a9a. The breakpoints have since been replaced by a 0.2 ns step limit ("Timestep too
+small: the cause"), and the crossings have not been run again since.
 
 ## Controller's cells in the regulation bench
 
