@@ -2,7 +2,7 @@
 
 A shot is one delivery phase (xdut.a_p2 or xdut.b_p2 high) of one slice. The skip-only current
 is the supply charge over the clocks in which no slice fired. benches/reg.py calls clocks() with
-the rail's own supply charge and the controller cells' charge from their replay.
+the rail's own supply charge; further charges on time points of their own add to it.
 """
 import numpy as np
 

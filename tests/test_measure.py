@@ -241,7 +241,7 @@ class RegPost(unittest.TestCase):
             self.assertAlmostEqual(fig["idd_skip_ua"], skip, delta=0.05)
 
     def test_second_charge_on_its_own_time_points(self):
-        # the cells' replay: 3 uA on a coarser, shifted time base adds to the skip current
+        # a second charge of 3 uA on a coarser, shifted time base adds to the skip current
         t = np.linspace(0, self.T0 + 200 * self.TCLK, 4001) + 0.1e-9
         fig = self.clocks(self.vectors([1, 2, 3], [], skip_ua=6.0), [(t, 3e-6 * t)])
         self.assertAlmostEqual(fig["idd_skip_ua"], 9.0, delta=0.05)
