@@ -9,7 +9,7 @@
 SHELL   := /bin/bash
 CONFIG  := signoff/dogpump.toml
 CORE    := signoff/pumpcore.toml
-BENCHES := reg ripple rail plain bootsw boost2x nonoverlap
+BENCHES := reg ripple rail plain bootsw boost2x nonoverlap supcmp
 CORNERS := tt ss_cold ss_hot ff_hot
 PYTHON  ?= python3
 

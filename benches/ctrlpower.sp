@@ -7,6 +7,8 @@ dogpump ctrlpower: the controller in the kit's cells, supply current in regulati
 * 150 ns + (n - 1) tclk. Edges 1-2 release the synchroniser, 3-18 are the hold, the first
 * high sample is at edge 19 and ready follows at edge 27.
 .param tclk=50n tc0=125n ncyc=56
+* gear: sup = 0 regulates in 3x, sup = 1 in 2x from the edge where ready rises
+.param sup=0
 .param trel=110n tpd={tc0 + ncyc*tclk + 10n} tend={tpd + 400n}
 * regulation window: edges 29-52, two periods of the cmp pattern
 .param ta={tc0 + 28*tclk} tb={tc0 + 52*tclk}
@@ -18,6 +20,7 @@ dogpump ctrlpower: the controller in the kit's cells, supply current in regulati
 .csparam tb={tb}
 .csparam tq={tq}
 .csparam tend={tend}
+.csparam sup={sup}
 
 * supplies
 * The operating point is taken with pd asserted, which resets every flop and holds the clock
@@ -38,19 +41,28 @@ Rclk clks clk 2k
 * clears strong twice, so every regulation flop moves. The three runs of lows are three pulse sources in series; cmp
 * changes 3 ns after the rising edge, as the comparator's latch does, and stands still
 * before pd, as it does when the clock stops.
-Vcmpa cmp1 0 pulse(0 {vdd} {tc0 + 3n + 3*tclk} 0.2n 0.2n {3*tclk - 0.2n} {12*tclk} 5)
+* In 2x a third low in a row shifts up at once, so with sup = 1 the runs of three lows are cut
+* to two: 0 0 0 1 1 0 0 1 0 0 1 1, five lows in twelve, every one with both slices. strong
+* then stays clear, as it does in a steady 2x.
+.param lowrun={3 - sup}
+Vcmpa cmp1 0 pulse(0 {vdd} {tc0 + 3n + 3*tclk} 0.2n 0.2n {lowrun*tclk - 0.2n} {12*tclk} 5)
 Vcmpb cmp2 cmp1 pulse(0 {vdd} {tc0 + 3n + 7*tclk} 0.2n 0.2n {tclk - 0.2n} {12*tclk} 5)
-Vcmpc cmp3 cmp2 pulse(0 {vdd} {tc0 + 3n + 10*tclk} 0.2n 0.2n {3*tclk - 0.2n} {12*tclk} 4)
+Vcmpc cmp3 cmp2 pulse(0 {vdd} {tc0 + 3n + 10*tclk} 0.2n 0.2n {lowrun*tclk - 0.2n} {12*tclk} 4)
 * the comparator's SR latch output, 0.5 um devices
 Rcmp cmp3 cmp 5k
 
-Xdut vdd 0 clk pd cmp shot_a shot_b ready byp ctrl_cells
+* supply comparison: a latch output of the same size, held through the run
+Vsup sups 0 {sup*vdd}
+Rsup sups sup 5k
+
+Xdut vdd 0 clk pd cmp sup shot_a shot_b ready byp gear ctrl_cells
 
 * loads: the next stage's input and its route (nonoverlap's window gate, outstage's en buffer)
 Csa shot_a 0 5f
 Csb shot_b 0 5f
 Crdy ready 0 5f
 Cbyp byp 0 5f
+Cgear gear 0 5f
 
 * supply and clock charge
 * Integrated on capacitors so that the simulator's own formula sums them. The clock's share
@@ -67,7 +79,7 @@ Cqclk qclk 0 10p
 * the master latches of several flops at once.
 .tran 0.5n {tend}
 .control
-save i(vdd) i(vclk) v(vdd) v(clk) v(shot_a) v(shot_b) v(ready) v(byp) v(qdd) v(qpd) v(qclk)
+save i(vdd) i(vclk) v(vdd) v(clk) v(shot_a) v(shot_b) v(ready) v(byp) v(gear) v(qdd) v(qpd) v(qclk)
 run
 let vh = vecmax(v(vdd))/2
 
@@ -83,8 +95,13 @@ let idd_pd_ua = 1e6*qe*1p/(tend - tq)
 
 * every edge of the window: outputs as the pattern gives them, and the slowest shot
 * a measure that fails keeps its old value: each starts at -1 and a -1 left over voids the run
-compose pat_a values 1 0 0 1 1 1 0 1 0 0 1 1
-compose pat_b values 1 0 0 0 0 1 0 1 0 0 0 0
+if sup > 0.5
+  compose pat_a values 0 0 0 1 1 0 0 1 0 0 1 1
+  compose pat_b values 0 0 0 1 1 0 0 1 0 0 1 1
+else
+  compose pat_a values 1 0 0 1 1 1 0 1 0 0 1 1
+  compose pat_b values 1 0 0 0 0 1 0 1 0 0 0 0
+end
 let wrong = 0
 let bad = 0
 let tcq = 0
@@ -115,15 +132,18 @@ while n <= 52
   let sb = -1
   let sr = -1
   let sy = -1
+  let sg = -1
   meas tran sa find v(shot_a) at=$&tsample > /dev/null
   meas tran sb find v(shot_b) at=$&tsample > /dev/null
   meas tran sr find v(ready) at=$&tsample > /dev/null
   meas tran sy find v(byp) at=$&tsample > /dev/null
-  let sv = vector(4)
+  meas tran sg find v(gear) at=$&tsample > /dev/null
+  let sv = vector(5)
   let sv[0] = sa
   let sv[1] = sb
   let sv[2] = sr
   let sv[3] = sy
+  let sv[4] = sg
   if vecmin(sv) < -0.5
     let bad = bad + 1
   end
@@ -134,6 +154,9 @@ while n <= 52
     let wrong = wrong + 1
   end
   if (sr < vh) or (sy > vh)
+    let wrong = wrong + 1
+  end
+  if (sg > vh) ne (sup > 0.5)
     let wrong = wrong + 1
   end
   let n = n + 1

@@ -1,4 +1,5 @@
-"""Plots the rail bench (start-up, load steps, power-down): vout, the shots of both slices, ready.
+"""Plots the rail bench (start-up, load and supply steps, pd pulse, power-down): vout, the shots of
+both slices, the gear, ready and pd.
 
 usage: plot_rail.py RUN_FOLDER OUT.png   (RUN_FOLDER holds rail.raw from `signoff sim ... rail`)
 """
@@ -17,7 +18,7 @@ def main(run, out):
     v = rawfile.read(os.path.join(run, "rail.raw"))
     t = v["time"] * 1e6
     fig, (ax0, ax1) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2),
-                                   gridspec_kw={"height_ratios": [3, 1.4]})
+                                   gridspec_kw={"height_ratios": [3, 1.7]})
     ax0.plot(t, v["v(vout)"], lw=0.8, color="C0", label="vout")
     ax0.axhspan(1.92, 2.08, color="C2", alpha=0.15, label="1.92-2.08 V")
     ax0.set_ylabel("V")
@@ -25,11 +26,11 @@ def main(run, out):
     title = open(os.path.join(run, "run.sp")).readline().strip("* \n")
     ax0.set_title(f"dogpump rail bench ({title})", fontsize=9)
     vdd = v["v(vdd)"]
-    for k, (name, lab) in enumerate([("xdut.a_p2", "shot a"), ("xdut.b_p2", "shot b"),
-                                     ("ready", "ready"), ("pd", "pd")]):
+    lanes = [("xdut.a_p2", "shot a"), ("xdut.b_p2", "shot b"), ("xdut.gear", "2x"), ("ready", "ready"),
+             ("pd", "pd")]
+    for k, (name, lab) in enumerate(lanes):
         ax1.plot(t, rawfile.node(v, name) / vdd + 1.3 * k, lw=0.6, label=lab)
-    ax1.set_yticks([0.5 + 1.3 * k for k in range(4)], ["shot a", "shot b", "ready", "pd"],
-                   fontsize=8)
+    ax1.set_yticks([0.5 + 1.3 * k for k in range(len(lanes))], [lab for _, lab in lanes], fontsize=8)
     ax1.set_xlabel("time (us)")
     fig.tight_layout()
     fig.savefig(out, dpi=110)

@@ -19,7 +19,9 @@ import rawfile  # noqa: E402
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 TWO = {"cap_cmim": 2}
 RES = {"rhigh", "rppd", "rsil"}
-T_PD_FALL, T_STEP1, T_STEP2, T_PD_RISE, T_END = 0.2e-6, 10.2e-6, 12.2e-6, 14.2e-6, 16.7e-6
+T_PD_FALL, T_STEP1, T_PD_RISE, T_END = 0.2e-6, 4.2e-6, 11.0e-6, 13.0e-6
+# regulation through the load and supply steps, before the pd pulse and after its restart
+BANDS = ((4.0e-6, 7.6e-6), (9.3e-6, 11.0e-6))
 TCLK = 50e-9
 
 
@@ -163,6 +165,16 @@ def main():
     t_hold = T_PD_FALL + 18 * TCLK
     k = int(np.searchsorted(t, t_hold))
     print(f"byp_gap_mv = {(vdd[k] - vout[k]) * 1000:.4f}")
+    # band through the load and supply steps and the gear changes
+    inside = np.zeros_like(t, dtype=bool)
+    for start, stop in BANDS:
+        inside |= (t >= start) & (t < stop)
+    print(f"band_min_v = {vout[inside].min():.4f}")
+    print(f"band_max_v = {vout[inside].max():.4f}")
+    # gear: 1 = 2x
+    if "v(xdut.gear)" in v:
+        gear = v["v(xdut.gear)"] > vdd / 2
+        print(f"gear_changes = {int(np.count_nonzero(gear[1:] != gear[:-1]))}")
     # power-down: mean supply current over the last microsecond
     sel = t >= T_END - 1e-6
     idd = -v["i(vdd)"]

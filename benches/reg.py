@@ -1,11 +1,14 @@
 """reg bench: the rail in regulation with the controller as RTL, and the controller's kit cells in
 regulation at the same corner, so that efficiency and supply current count them.
 
-The rail runs benches/reg.sp (run.sp, reg.raw in $SIGNOFF_DIR). At the load of the efficiency and
-supply-current rows, the controller's kit cells then run benches/model/controller.sp, the
-regulation pattern of the ctrlpower bench after a start-up from pd, and their supply current and
-the charge of their clock pin are added over the window. At 5 uA the bench prints the rail's
-figures with the controller as RTL.
+The rail runs benches/reg.sp (run.sp, reg.raw in $SIGNOFF_DIR). Efficiency counts the energy left
+on vout's capacitance over the window (benches/reg_post.py), with that capacitance measured at the
+corner by benches/model/output.sp (cells/output/ in $SIGNOFF_DIR). At the load of the efficiency
+and supply-current rows, the controller's kit cells then run benches/model/controller.sp, the
+regulation pattern of the ctrlpower bench after a start-up from pd, in the gear that the rail spent
+most of the window in, and their supply current and the charge of their clock pin are added over
+the window. The bench prints that share (gear_2x_pct) and the gear changes in the window. At
+5 uA the bench prints the rail's figures with the controller as RTL.
 """
 import os
 import re
@@ -116,12 +119,23 @@ def run(env):
         raise BenchError(f"rail: the transient ended at {got['tend_s']:.6g} s, not at t1 = {t1:.6g} s")
     if abs(got["iload_avg"] - iload) > 0.01 * iload:
         raise BenchError(f"rail: the load drew {got['iload_avg'] * 1e6:.4g} uA, not the {env['iload']} asked")
-    delivered = got["vout_mean_v"] * got["iload_avg"] * span
     idd_rail = got["q_rail_pc"] * 1e-12 / span
-    found = {"vout_mean_v": got["vout_mean_v"], "eff_rtl_pct": 100 * delivered / (got["e_rail_pj"] * 1e-12),
-             "idd_rail_ua": 1e6 * idd_rail}
+
+    # vout's capacitance at this corner
+    try:
+        runs = blocks.Runs(folder / "cells", env["header"], env["netlist"], vdd)
+        cout = blocks.output(runs)[2]
+    except blocks.SimulationError as error:
+        raise BenchError(f"cout: {error}") from None
+
     try:
         waves = rawfile.read(folder / "reg.raw")
+        stored = reg_post.stored_energy(waves["time"], waves["v(vout)"], cout, t0, t1)
+        found = {"vout_mean_v": got["vout_mean_v"],
+                 "eff_rtl_pct": reg_post.efficiency(got["vout_mean_v"], got["iload_avg"], span, stored,
+                                                    got["e_rail_pj"] * 1e-12),
+                 "idd_rail_ua": 1e6 * idd_rail, "e_stored_pj": 1e12 * stored, "cout_pf": 1e12 * cout}
+        found |= reg_post.gear(waves["time"], waves["v(xdut.gear)"], vdd, t0, t1)
         found |= reg_post.clocks(waves["time"], waves["v(xdut.a_p2)"], waves["v(xdut.b_p2)"],
                                  [(waves["time"], 1e-9 * waves["v(qdd)"])], vdd, iload, t0)
     except (OSError, KeyError, ValueError) as error:
@@ -130,15 +144,15 @@ def run(env):
     if abs(iload - CELLS_LOAD) > 1e-3 * CELLS_LOAD:
         return found
 
-    # the controller's kit cells in regulation at this corner
+    # the controller's kit cells in regulation at this corner, in the gear the rail ran in
     start = time.monotonic()
     try:
-        runs = blocks.Runs(folder / "cells", env["header"], env["netlist"], vdd)
-        idd_cells, iclk = blocks.controller(runs)
+        idd_cells, iclk = blocks.controller(runs, sup=int(found["gear_2x_pct"] > 50))
     except blocks.SimulationError as error:
         raise BenchError(f"cells: {error}") from None
     cells = idd_cells + iclk
-    found |= {"eff_pct": 100 * delivered / (got["e_rail_pj"] * 1e-12 + vdd * cells * span),
+    found |= {"eff_pct": reg_post.efficiency(got["vout_mean_v"], got["iload_avg"], span, stored,
+                                             got["e_rail_pj"] * 1e-12 + vdd * cells * span),
               "idd_ua": 1e6 * (idd_rail + cells), "idd_cells_ua": 1e6 * cells,
               "cells_s": time.monotonic() - start}
     if "idd_skip_ua" in found:

@@ -11,7 +11,7 @@ Bedd 0 edd I=-v(vdd)*i(Vdd)
 Cedd edd 0 1n
 
 .control
-save v(vout) v(qdd) v(edd) i(vil) v(xdut.a_p2) v(xdut.b_p2)
+save v(vout) v(qdd) v(edd) i(vil) v(xdut.a_p2) v(xdut.b_p2) v(xdut.gear)
 run
 
 * window: 20 clocks after the pre-charge switch opens, then 200 clocks (see regfixture.inc)
@@ -32,6 +32,6 @@ echo "t1_s = $&t1"
 echo "tend_s = $&tend"
 echo "q_rail_pc = $&q_rail_pc"
 echo "e_rail_pj = $&e_rail_pj"
-write reg.raw v(vout) v(qdd) v(xdut.a_p2) v(xdut.b_p2)
+write reg.raw v(vout) v(qdd) v(xdut.a_p2) v(xdut.b_p2) v(xdut.gear)
 .endc
 .end

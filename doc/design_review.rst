@@ -159,3 +159,93 @@ whole run named in the README; "open" items stand in signoff/pending.
      - high
      - 16-clock hold with the bypass on.
      - bypass_gap row; well_forward_bias row.
+
+The gear
+--------
+
+The plan's gear section was reviewed before any circuit of it (R17 to R21). The circuit built
+from it was then reviewed before its layout by a reader who had no part in it, from the
+specification, the plan and the netlists, by first-order arithmetic and short runs of its own
+(G1 to G5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R17
+     - First 3x shot after an up-shift: with C2's bottom low in 2x, n2 parks near 2.1 V and the
+       first 3x shot lifts it to 3.32 V at ff_hot.
+     - high
+     - C2's bottom is high in 2x (driven by p2 OR gear); an up-shift lowers it in the idle
+       before M2 closes.
+     - rail bench through both gear changes at every corner: overstress and lv_overstress
+       rows, which name the worst terminal pair.
+   * - R18
+     - Choosing 2x by the 3x duty never selects it at 50 uA; the efficiency rows pay for the
+       gear and gain nothing.
+     - high
+     - The supply decides: supcmp allows 2x above its threshold; in 2x both slices fire on every
+       low; three lows in a row shift up; 64-clock hold after an up-shift.
+     - reg at 50 uA in 2x at tt and ff_hot (efficiency rows, gear printed); ctrl_supply at
+       tt in 2x; logic cases ctrl_gear.txt; supcmp rows.
+   * - R19
+     - Growing C1 alone raises n2 in every 3x shot to 3.34 V at ff_hot with C1 = 12 pF.
+     - high
+     - C1 and C2 are equal, 8 pF each (four 2 pF units).
+     - overstress row at every corner; ripple row.
+   * - R20
+     - A 5 to 50 uA step in 2x at ss_cold droops 40-47 mV before the up-shift lands.
+     - medium
+     - The supply threshold keeps the slow corners in 3x; where 2x is allowed it carries
+       50 uA on its own.
+     - rail bench load steps in both gears at every corner: rows gear_band_low and
+       gear_band_high (1.95 to 2.05 V).
+   * - R21
+     - A switch held off by the gear leaves its S6 on: a 0/vdd gate with n1 at 2 vdd on its
+       source conducts from n1 through S3 (about 1 uA a slice at ss_cold).
+     - high
+     - The S6 gates of M2 and M4 come from level shifters that swing 0 to vhh, a DC node near
+       2 vdd (the higher of the slice's two 2vdd clocks).
+     - bootsw bench, copies of M4 held in 3x and M2 held in 2x with d at 2 vdd: rows
+       r21_hold_m4 and r21_hold_m2 (at most 50 nA, 1 % of the 5 uA load).
+   * - G1
+     - A shift into 2x delivered a whole 3x shot and, in the idle after it, M4's 2x charge: 13.7
+       pC a slice at ff_hot on one decision, against 5.2 pC in steady 2x (+74 mV seen in the
+       rail bench at 1.32 V).
+     - medium
+     - C2's bottom rises with the gear in the idle while M2 still joins n1 and n2, so the
+       first shot delivers only what n2 holds above vout; M4 switches only from the second
+       shot.
+     - rail bench, supply step to 1.32 V at every corner: row gear_band_high.
+   * - G2
+     - Steady 2x ripple at ff_hot: both slices fire, 10.4 pC a decision into 250 pF, 51.4 mV
+       against the 50 mV design target.
+     - medium
+     - Reservoir from 105 to 140 pF of hv gate (Ctot about 285 pF).
+     - ripple row at every corner, design target 50 mV.
+   * - G3
+     - 2x capacity at the lower supply threshold at ss_hot: 63.2 uA at 1.14 V, and 52.7 uA at
+       the threshold less its 3-sigma offset, against 65 uA.
+     - medium
+     - Both thresholds about 15 mV higher (lower threshold near 1.15 V).
+     - pumpcore row core_current_2x (two slices in 2x at 1.15 V, at least 65 uA, drawn
+       core); supcmp rows and its mismatch row.
+   * - G4
+     - "Third low in a row" reads a normal skip pattern as a shortfall where a 2x shot is under
+       1.5 Iload/f, so near the threshold at ss_hot the gear would cycle every 64 clocks.
+     - low
+     - None taken: no corner sits there, and G3's higher threshold narrows the range. A
+       five-low rule would slow the response to a real shortfall.
+     - rail bench prints gear_changes at every corner.
+   * - G5
+     - The first 3x shot after an up-shift delivers about 1.5 pC a slice, because M2 has about
+       1 ns to join n1 and n2 before the window opens.
+     - low
+     - None taken: the response to a shortfall is one clock later; overstress is unaffected.
+     - rail bench load steps and supply step to 1.08 V: rows gear_band_low and
+       gear_band_high.

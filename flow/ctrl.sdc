@@ -11,9 +11,10 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
-# the comparator's latch settles within 10 ns of the rising edge and holds until the next
-set_input_delay -clock clk -max 10.0 [get_ports cmp]
-set_input_delay -clock clk -min 0.0 [get_ports cmp]
+# the comparator's latch and the supply comparison's settle within 10 ns of the rising edge
+# and hold until the next
+set_input_delay -clock clk -max 10.0 [get_ports {cmp sup}]
+set_input_delay -clock clk -min 0.0 [get_ports {cmp sup}]
 
 # pd asserts asynchronously and its release passes the synchroniser: only a bound on its
 # way to the reset pins is kept

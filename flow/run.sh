@@ -23,7 +23,8 @@ drc=$(grep -c '^violation type' "$drc_report" || true)
 # timing
 "${orfs[@]}" RUN_SCRIPT="$root/flow/timing.tcl" RUN_LOG_NAME_STEM=timing run > "$work/timing.log" 2>&1 ||
   { tail -30 "$work/timing.log"; echo "flow: timing failed (see $work/timing.log)"; exit 1; }
-figures=(setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns shot_a_delay_ns shot_b_delay_ns)
+figures=(setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns shot_a_delay_ns shot_b_delay_ns
+         gear_delay_ns)
 for name in "${figures[@]}"; do
   grep -q "^$name = -\?[0-9.]*$" "$work/timing.log" || { echo "flow: no figure $name in $work/timing.log"; exit 1; }
 done

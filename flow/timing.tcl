@@ -19,7 +19,7 @@ foreach corner {slow fast} {
 # From the clock port's edge that launches the path, the tree included, at the slow corner.
 # The json report gives times in seconds, as the clock's waveform does.
 set clock [get_clocks clk]
-foreach port {shot_a shot_b} {
+foreach port {shot_a shot_b gear} {
   sta::redirect_string_begin
   report_checks -to [get_ports $port] -path_delay max -corner slow -format json
   set json [sta::redirect_string_end]

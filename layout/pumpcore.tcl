@@ -175,6 +175,22 @@ proc source_to_ring {name} {
     hwire metal1 [lindex $s 0] [expr {[right $name] - 0.46}] [lindex $s 1] 0.3
 }
 
+# an hv PMOS guard ring sits 0.77 um inside its cell's edge, behind the wider n-well
+proc ring_inset {name} {
+    return [expr {[string match *hv_pmos* [instance list celldef $name]] ? 0.77 : 0.46}]
+}
+
+# join an hv device's drain (left) or source (right) to its own guard ring on Metal1
+proc drain_to_ring {name} {
+    set d [pin $name D]
+    hwire metal1 [expr {[left $name] + [ring_inset $name]}] [lindex $d 0] [lindex $d 1] 0.3
+}
+
+proc hv_source_to_ring {name} {
+    set s [pin $name S]
+    hwire metal1 [lindex $s 0] [expr {[right $name] - [ring_inset $name]}] [lindex $s 1] 0.3
+}
+
 # riser from a guard ring's bottom side at dx from the device's left edge
 proc ring_riser {name dx ytrack} {
     set x [expr {[left $name] + $dx}]
@@ -188,7 +204,8 @@ proc ring_riser {name dx ytrack} {
 }
 
 # band rows, relative to the device row's bottom ty0
-set track_offsets {vss -1.5 ven -2.2 p1b -2.9 p2b -3.6 ck1h -4.6 ck2h -5.6 vdd -6.6}
+set track_offsets {vss -1.5 ven -2.2 p1b -2.9 p2b -3.6 ck1h -4.6 ck2h -5.6 vdd -6.6 s2 -7.5 s2b -8.2
+    s4 -8.9 s4b -9.6 h2 -10.3 h4 -11.0 vhh -11.7}
 set tm2_offsets {vdd -3.4 vout 0.8 n2 5.0 n1 9.2}
 
 # one bootstrapped switch: S3, S6 in the tub ring of M, then S1 in its own tub
@@ -306,7 +323,7 @@ proc bootsw {prefix gx ty0 nf l dnet enet hgnet phbnet ck2net capx cbw} {
 }
 
 # 2vdd clock generator: two buffers, two pump caps, the charging pair in a tub on vdd
-proc boost {prefix gx ty0 innet inbnet outnet outbnet capy} {
+proc boost {prefix gx ty0 innet inbnet outnet outbnet hinet capy} {
     upvar track track ends ends
     set y [expr {$ty0 + 1.64}]
     set yi [expr {$ty0 + 8.0}]
@@ -365,6 +382,21 @@ proc boost {prefix gx ty0 innet inbnet outnet outbnet capy} {
     stack $xv [dict get $track vdd] 3 4
     note [dict get $track vdd] $xv
 
+    # selector, n-wells on ckmax, placed past the top riser of the second pump cap
+    set x [expr {$gx + 52.0}]
+    foreach {name gnet snet} [list ${prefix}mc $outbnet $outnet ${prefix}md $outnet $outbnet] {
+        placeat $name sg13_hv_pmos {w 1 l 0.5 nf 1 guard 1 viagate 0 gtc 0 full_metal 0} $x $y
+        drain_to_ring $name
+        set pd [pin $name D]
+        riser [lindex $pd 0] [lindex $pd 1] -0.5 [dict get $track $hinet]
+        set ps [pin $name S]
+        riser [lindex $ps 0] [lindex $ps 1] 0.5 [dict get $track $snet]
+        set pg [pin $name G]
+        riser [lindex $pg 0] [lindex $pg 1] 0 [dict get $track $gnet] $name
+        set x [expr {[right $name] + 1.2}]
+    }
+    set xnext $x
+
     # pump caps: 2x2 arrays of 16 um units, tops the 2vdd clocks, bottoms the buffer outputs
     set cx $gx
     foreach {cap net bottomnet} [list ca $outnet ba cb $outbnet bb] {
@@ -383,53 +415,117 @@ proc boost {prefix gx ty0 innet inbnet outnet outbnet capy} {
         vwire metal5 $yb [expr {$capy + 1.0}] $xb 0.6
         set cx [expr {$cx + 35.6}]
     }
-    lappend ends [expr {$cx - 0.6}]
+    lappend ends [expr {$cx - 0.6}] $xnext
+    return $xnext
+}
+
+# level shifter: input pair, cross-coupled loads, output buffer; x and xb run above the devices
+proc shifter {prefix gx ty0 innet inbnet outnet hinet} {
+    upvar track track ends ends
+    set y [expr {$ty0 + 1.64}]
+    set nets [dict create in $innet inb $inbnet out $outnet vss vss vhh $hinet]
+    set ylocal [dict create x [expr {$ty0 + 9.2}] xb [expr {$ty0 + 9.9}]]
+    set reachx [dict create x {} xb {}]
+    set x $gx
+    foreach {stage type w l g d s} {
+        n1 sg13_hv_nmos 4   0.45 in  xb  vss
+        n2 sg13_hv_nmos 4   0.45 inb x   vss
+        p1 sg13_hv_pmos 0.5 1    x   xb  vhh
+        p2 sg13_hv_pmos 0.5 1    xb  x   vhh
+        bp sg13_hv_pmos 2   0.5  xb  out vhh
+        bn sg13_hv_nmos 1   0.6  xb  out vss
+    } {
+        set name ${prefix}$stage
+        placeat $name $type [list w $w l $l nf 1 guard 1 viagate 0 gtc 0 full_metal 0] $x $y
+        if {$w < 0.7} { stretch2 $name }
+        hv_source_to_ring $name
+        foreach {terminal net dx} [list S $s 0.5 D $d -0.5 G $g 0] {
+            set p [pin $name $terminal]
+            set gate [expr {$terminal eq "G" ? $name : ""}]
+            if {[dict exists $ylocal $net]} {
+                riser [lindex $p 0] [lindex $p 1] $dx [dict get $ylocal $net] $gate
+                dict lappend reachx $net [expr {[lindex $p 0] + $dx}]
+            } else {
+                riser [lindex $p 0] [lindex $p 1] $dx [dict get $track [dict get $nets $net]] $gate
+            }
+        }
+        set x [expr {[right $name] + 1.2}]
+    }
+    foreach net {x xb} {
+        set xs [dict get $reachx $net]
+        hwire metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [dict get $ylocal $net] 0.42
+    }
+    lappend ends $x
+    return $x
 }
 
 # slices: a below, b above, the same drawing shifted
-set xright 277.0
-foreach {slice ty0} {a 7.0 b 64.0} {
+foreach {slice ty0} {a 11.95 b 90.55} {
     set track [dict create]
     foreach {net dy} $track_offsets { dict set track $net [expr {$ty0 + $dy}] }
     set tm2 [dict create]
     foreach {net dy} $tm2_offsets { dict set tm2 $net [expr {$ty0 + $dy}] }
     set ends {}
 
-    # flying caps: two 2x2 arrays of 1 pF units
-    placeat ${slice}c1 cap_cmim {w 25.8 l 25.8 nx 2 ny 2 tconnect 1 bconnect 1} 0 [expr {$ty0 - 6.2}]
-    placeat ${slice}c2 cap_cmim {w 25.8 l 25.8 nx 2 ny 2 tconnect 1 bconnect 1} 56.0 [expr {$ty0 - 6.2}]
-
-    foreach cap {c1 c2} { joincolumns ${slice}$cap 25.8 }
+    # flying caps: two 2x2 arrays of 2 pF units
+    # The generator stops cap_cmim at 30 um a side; the kit allows 5625 um^2 a MIM (MIM.g), so
+    # its limit is raised for these units.
+    foreach {cap x} {c1 0 c2 77.4} {
+        placeat ${slice}$cap cap_cmim {w 36.5 l 36.5 wmax 40 lmax 40 nx 2 ny 2 tconnect 1 bconnect 1} $x [expr {$ty0 - 6.2}]
+        joincolumns ${slice}$cap 36.5
+    }
 
     # switches and the 2vdd generator
-    set g1 114.0
+    set g1 157.0
     set r [bootsw ${slice}1 $g1 $ty0 4 0.45 vdd n1 p2b p2b ck2h 0.4 20]
     set ya [lindex $r 0]
     set capy [lindex $r 1]
     set g2 [expr {[lindex $ends end] + 2.2}]
-    bootsw ${slice}2 $g2 $ty0 6 0.6 n1 n2 p1b p1b ck1h -1.0 25.8
+    bootsw ${slice}2 $g2 $ty0 6 0.6 n1 n2 h2 s2 ck1h -1.0 25.8
     set g3 [expr {[lindex $ends end] + 2.2}]
     bootsw ${slice}3 $g3 $ty0 6 0.6 n2 vout ck2h p2b ck2h -1.0 25.8
+    set g4 [expr {[lindex $ends end] + 2.2}]
+    bootsw ${slice}4 $g4 $ty0 6 0.6 n1 vout h4 s4 ck1h -1.0 25.8
     set gb [expr {[lindex $ends end] + 2.2}]
-    boost ${slice}x $gb $ty0 p1b p2b ck1h ck2h [expr {$ty0 + 12.5}]
+    set x [boost ${slice}x $gb $ty0 p1b p2b ck1h ck2h vhh [expr {$ty0 + 12.5}]]
 
-    # tracks below the switches
+    # level shifters for the S6 gates of M2 and M4
+    set x [shifter ${slice}l2 $x $ty0 s2 s2b h2 vhh]
+    set x [shifter ${slice}l4 $x $ty0 s4 s4b h4 vhh]
+
+    # ckmax hold cap above the shifters, top on vhh and bottom on vss
+    set xg [expr {$x + 0.3}]
+    placeat ${slice}xcm cap_cmim {w 12 l 12} [expr {$xg - 3.0}] [expr {$ty0 + 12.5}]
+    set yt [expr {$ty0 + 10.9}]
+    stack $xg $yt 4 6
+    vwire metal6 $yt [expr {$ty0 + 14.5}] $xg 1.64
+    vwire metal4 $yt [dict get $track vhh] $xg 0.3
+    stack $xg [dict get $track vhh] 3 4
+    note [dict get $track vhh] $xg
+    set xv [expr {$xg + 1.2}]
+    stack $xv [dict get $track vss] 3 5
+    vwire metal5 [dict get $track vss] [expr {$ty0 + 13.5}] $xv 0.6
+    note [dict get $track vss] $xv
+    lappend ends [expr {max($xv + 1.0, [right ${slice}xcm])}]
+    if {![info exists xright]} { set xright [expr {ceil([tcl::mathfunc::max {*}$ends]) + 2.0}] }
+
+    # tracks below the switches; supplies and inputs run on to the right edge
     foreach {net dy} $track_offsets {
         set y [dict get $track $net]
         lassign $reach([format %.3f $y]) lo hi
-        set hi [expr {$net in {ck1h ck2h} ? $hi + 0.5 : $xright + 7.0}]
+        set hi [expr {$net in {vss ven vdd p1b p2b s2 s2b s4 s4b} ? $xright + 7.0 : $hi + 0.5}]
         hwire metal3 [expr {$lo - 0.5}] $hi $y [expr {$net in {vss vdd} ? 0.5 : 0.42}]
     }
 
     # TopMetal2: flying-cap tops, output and supply
-    set x2 [expr {[pinx ${slice}2m D0] + 6 * 0.98}]
-    set x3 [expr {[pinx ${slice}3m D0] + 6 * 0.98}]
     set x1 [expr {[pinx ${slice}1m D0] + 4 * 0.83}]
+    set x3 [expr {[pinx ${slice}3m D0] + 6 * 0.98}]
+    set x4 [expr {[pinx ${slice}4m D0] + 6 * 0.98}]
     set xo [expr {[pinx ${slice}3m D0] + 1.5}]
-    hwire metal7 12.0 [expr {$x2 + 1.05}] [dict get $tm2 n1] 2.0
+    hwire metal7 12.0 [expr {$x4 + 1.05}] [dict get $tm2 n1] 2.0
     stack 13.5 [dict get $tm2 n1] 6 7
-    hwire metal7 68.0 [expr {$x3 + 1.05}] [dict get $tm2 n2] 2.0
-    stack 69.5 [dict get $tm2 n2] 6 7
+    hwire metal7 89.4 [expr {$x3 + 1.05}] [dict get $tm2 n2] 2.0
+    stack 90.9 [dict get $tm2 n2] 6 7
     hwire metal7 [expr {$xo - 1.05}] [expr {$xright + 11.5}] [dict get $tm2 vout] 2.0
     hwire metal7 [expr {$x1 - 1.05}] [expr {$xright + 7.05}] [dict get $tm2 vdd] 2.0
 
@@ -440,13 +536,13 @@ foreach {slice ty0} {a 7.0 b 64.0} {
     }
 
     # ports of the slice
-    foreach net {p1b p2b} {
+    foreach net {p1b p2b s2 s2b s4 s4b} {
         square metal3 [expr {$xright + 6.5}] [dict get $track $net] 0.3
         box values [expr {$xright + 6.5}]um [dict get $track $net]um [expr {$xright + 6.5}]um [dict get $track $net]um
         label ${slice}_$net c metal3
     }
     foreach {net y} [list n1 [dict get $tm2 n1] n2 [dict get $tm2 n2]] {
-        box values 75um ${y}um 75um ${y}um
+        box values 100um ${y}um 100um ${y}um
         label ${slice}_$net c metal7
     }
     foreach {cap net} {c1 b1 c2 b2} {
@@ -456,11 +552,19 @@ foreach {slice ty0} {a 7.0 b 64.0} {
         box values ${x}um ${y}um ${x}um ${y}um
         label ${slice}_$net c metal5
     }
-    foreach k {1 2 3} {
+
+    # probe labels: bootstrap nodes, 2vdd clock and rail, S6 gates
+    foreach k {1 2 3 4} {
         set g [pin ${slice}${k}m G]
         set x [expr {[lindex $g 0] + 0.5}]
         box values ${x}um ${ya}um ${x}um ${ya}um
         label x${slice}_xm${k}_a c metal3
+    }
+    foreach net {ck1h h2 h4 vhh} {
+        set y [dict get $track $net]
+        set x [expr {[lindex $reach([format %.3f $y]) 0] - 0.2}]
+        box values ${x}um ${y}um ${x}um ${y}um
+        label x${slice}_$net c metal3
     }
     set ylo($slice) $track
     set tm2lo($slice) $tm2

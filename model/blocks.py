@@ -369,12 +369,14 @@ def comparator(runs, ratio):
             "overdrive": float(np.mean(overdrive)), "icmp": supply, "icmp_clock": clock_pin, "vout_trip": ramp}
 
 
-def controller(runs):
+def controller(runs, sup=0):
+    """The kit cells' supply current and clock-pin current in regulation, in 3x (sup = 0) or 2x."""
     root = os.environ.get("PDK_ROOT", "")
     cells = Path(root) / STDCELLS
     if not cells.is_file():
         raise SimulationError(f"no standard-cell netlist at {cells} (PDK_ROOT={root!r})")
-    vec = runs.run("controller", "controller.sp", raw="controller.raw", includes=[CONTROLLER, cells])["vectors"]
+    vec = runs.run("controller", "controller.sp", {"sup": sup}, raw="controller.raw",
+                   includes=[CONTROLLER, cells])["vectors"]
     t = vec["time"]
     start, stop = 25e-9 + 28 * T_CLK, 25e-9 + 40 * T_CLK
     if at(t, vec["v(ready)"], start) < runs.vdd / 2 or at(t, vec["v(byp)"], start) > runs.vdd / 2:

@@ -1,5 +1,5 @@
 * boost2x: cross-coupled 2vdd clock generator (after Abo and Gray; San, Kobayashi et al., fig. 4)
-.subckt boost2x vdd vss in inb ck2 ck2b
+.subckt boost2x vdd vss in inb ck2 ck2b ckmax
 * buffers: the small first stage keeps the load on p1b and p2b at 1.5 um of gate. The second
 * stage drives a bottom plate whose top is free, so it sees about Cout in series with Cp, and
 * ck2 reaches mid-swing 0.30 ns after in at ss_cold
@@ -29,4 +29,10 @@ xcb4 ck2b bb cap_cmim w=16u l=16u
 * dead time, 191.7 % at 1.5 um). L = 0.6 um keeps a held 2vdd output's droop under 1 mV in 1 ms
 xma vdd ck2b ck2  vdd sg13_hv_nmos w=0.6u l=0.6u
 xmb vdd ck2  ck2b vdd sg13_hv_nmos w=0.6u l=0.6u
+
+* 2vdd rail for held-off gates: ckmax follows the higher output through the pmos that the
+* lower one turns on; both are off in a dead time, when the cap holds it
+xmc ckmax ck2b ck2  ckmax sg13_hv_pmos w=1u l=0.5u
+xmd ckmax ck2  ck2b ckmax sg13_hv_pmos w=1u l=0.5u
+xcm ckmax vss cap_cmim w=12u l=12u
 .ends boost2x

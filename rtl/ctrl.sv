@@ -5,14 +5,17 @@ module ctrl (
   input  logic clk,     // 20 MHz, low while pd is asserted
   input  logic pd,      // asynchronous assert, release synchronised to clk
   input  logic cmp,     // comparator latch, 1 = fb below vref (a low sample)
+  input  logic sup,     // supply comparison, 1 = vdd allows gear 2x
   output logic shot_a,  // slice a delivers in this clock's low half
   output logic shot_b,  // slice b delivers with slice a
   output logic ready,   // in regulation, until pd
-  output logic byp      // start-up bypass through the hold
+  output logic byp,     // start-up bypass through the hold
+  output logic gear     // 1 = 2x, 0 = 3x
 );
 
   localparam int HOLD      = 16;
   localparam int READY_DLY = 8;
+  localparam int GEAR_HOLD = 64;
 
   // start-up clock
   // The flops below that only move before ready are clocked through a gate that closes once
@@ -37,6 +40,9 @@ module ctrl (
   logic       low_prev2;  // the sample before the last was low (shot_a holds the last)
   logic       high_prev;  // the last sample was high
   logic       strong_q;   // strong is an SV keyword
+  // clocks since the last up-shift; it wraps to 0 as the hold ends, so the earliest
+  // down-shift is GEAR_HOLD falling edges after the up-shift
+  logic [$clog2(GEAR_HOLD)-1:0] gear_cnt;
 
   // sample use
   // The first sample after enable is ignored even outside the hold, because the latch may
@@ -55,6 +61,14 @@ module ctrl (
   wire strong_n   = !ready_n   ? 1'b1 :
                     three_lows ? 1'b1 :
                     two_highs  ? 1'b0 : strong_q;
+
+  // gear
+  // An up-shift decides this clock's shot in 3x, and a shortfall is also three lows in a
+  // row, so strong_n is already set and both slices fire.
+  wire gear_hold  = (gear_cnt != '0);
+  wire up_shift   = gear && (three_lows || !sup);
+  wire down_shift = !gear && ready_n && sup && !gear_hold;
+  wire gear_n     = down_shift || (gear && !up_shift);
 
   // start-up state
   always_ff @(negedge startup_clk or negedge rst_n)
@@ -87,7 +101,24 @@ module ctrl (
       high_prev <= high;
       strong_q  <= strong_n;
       shot_a    <= low;
-      shot_b    <= low && strong_n;
+      shot_b    <= low && (strong_n || gear_n);
+    end
+
+  // gear clock
+  // The gear flop and the hold counter take the falling edge through a gate of their own
+  // that opens only at a gear change or while the hold counts, so neither is clocked in a
+  // steady gear. The gate gets the inverted clock, which keeps its latch open in the high
+  // half, because its enable depends on cmp and sup, which settle only after the rising edge.
+  logic gear_clk;
+  ctrl_clock_gate gear_gate (.clk(!clk), .enable(up_shift || down_shift || gear_hold), .gated_clk(gear_clk));
+
+  always_ff @(posedge gear_clk or negedge rst_n)
+    if (!rst_n) begin
+      gear     <= 1'b0;
+      gear_cnt <= '0;
+    end else begin
+      gear <= gear_n;
+      if (up_shift || gear_hold) gear_cnt <= gear_cnt + 1'b1;
     end
 
 endmodule

@@ -3,13 +3,13 @@ module reset_tb;
 
   localparam real TCK = 50.0;  // 20 MHz
 
-  logic clk = 1'b0, pd, cmp;
-  wire  shot_a, shot_b, ready, byp;
-  wire  [3:0] outs = {shot_a, shot_b, ready, byp};
+  logic clk = 1'b0, pd, cmp, sup;
+  wire  shot_a, shot_b, ready, byp, gear;
+  wire  [4:0] outs = {shot_a, shot_b, ready, byp, gear};
 
   // the rail's pd-gated clock
   wire ckc = clk && !pd;
-  ctrl dut (.clk(ckc), .pd, .cmp, .shot_a, .shot_b, .ready, .byp);
+  ctrl dut (.clk(ckc), .pd, .cmp, .sup, .shot_a, .shot_b, .ready, .byp, .gear);
 
   always #(TCK / 2) clk = ~clk;
 
@@ -38,7 +38,7 @@ module reset_tb;
 
   task automatic check_known(input string when);
     checks++;
-    if ($isunknown(outs)) fail($sformatf("outputs %b (shot_a shot_b ready byp) %s", outs, when));
+    if ($isunknown(outs)) fail($sformatf("outputs %b (shot_a shot_b ready byp gear) %s", outs, when));
   endtask
 
   always @(outs) if (armed) fork #0.001 check_known("after a change"); join_none
@@ -48,18 +48,18 @@ module reset_tb;
   always @(posedge pd) if (armed) fork
     #0.001 begin
       checks++;
-      if (outs !== 4'b0000) fail($sformatf("outputs %b 1 ps after pd rose", outs));
+      if (outs !== 5'b00000) fail($sformatf("outputs %b 1 ps after pd rose", outs));
     end
   join_none
   always @(clk) if (armed && pd === 1'b1) fork
     #0.001 begin
       checks++;
-      if (pd === 1'b1 && outs !== 4'b0000) fail($sformatf("outputs %b while pd is high", outs));
+      if (pd === 1'b1 && outs !== 5'b00000) fail($sformatf("outputs %b while pd is high", outs));
     end
   join_none
   always @(negedge pd) if (armed) begin
     checks++;
-    if (outs !== 4'b0000) fail($sformatf("outputs %b as pd fell", outs));
+    if (outs !== 5'b00000) fail($sformatf("outputs %b as pd fell", outs));
   end
 
   // release edges
@@ -69,11 +69,11 @@ module reset_tb;
   always @(posedge pd) rel = 0;
   always @(negedge ckc) if (pd === 1'b0) rel++;
 
-  // comparator
-  // Every 7 ns, so that its changes walk through every phase of the clock. While pd is high and
-  // until the 18th release edge its value is ignored, so it is driven unknown there in the modes
-  // that ask for it. From then on it is a pseudo-random 0 or 1 (an x in a used sample is a
-  // real x at the outputs).
+  // comparator and supply comparison
+  // Every 7 ns, so that their changes walk through every phase of the clock. While pd is high
+  // and until the 18th release edge their values are ignored, so they are driven unknown there
+  // in the modes that ask for it. From then on each is a pseudo-random 0 or 1 (an x in a used
+  // sample is a real x at the outputs).
   int unsigned state = 32'h2545_f491;
   int          mode = 0;
   string       mode_name[4] = '{"x", "z", "toggling", "mixed"};
@@ -91,13 +91,18 @@ module reset_tb;
     r = next_random();
     if (pd !== 1'b0 || rel < 18)
       case (mode)
-        0: cmp = 1'bx;
-        1: cmp = 1'bz;
-        2: cmp = r[9];
-        default: cmp = r[10:9] == 2'd0 ? 1'bx : r[10:9] == 2'd1 ? 1'bz : r[11];
+        0: begin cmp = 1'bx; sup = 1'bx; end
+        1: begin cmp = 1'bz; sup = 1'bz; end
+        2: begin cmp = r[9]; sup = r[21]; end
+        default: begin
+          cmp = r[10:9] == 2'd0 ? 1'bx : r[10:9] == 2'd1 ? 1'bz : r[11];
+          sup = r[23:22] == 2'd0 ? 1'bx : r[23:22] == 2'd1 ? 1'bz : r[21];
+        end
       endcase
-    else
+    else begin
       cmp = r[9];
+      sup = r[21];
+    end
   end
 
   // one scenario
@@ -159,6 +164,7 @@ module reset_tb;
 
   initial begin
     cmp = 1'bx;
+    sup = 1'bx;
     #60;
     if (!armed) fail("checking never started");
     for (int where = 0; where < 4; where++)

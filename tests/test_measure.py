@@ -110,13 +110,13 @@ Xdut vdd 0 clk vref pd vout ready top
 
 
 class RailPost(unittest.TestCase):
-    T_END = 16.7e-6
+    T_END = 13.0e-6
 
     def folder(self, nodes, t_end=None, deck=RAIL_DECK):
         d = tempfile.mkdtemp()
         with open(os.path.join(d, "run.sp"), "w") as f:
             f.write(deck)
-        t = np.linspace(0, t_end or self.T_END, 16701)
+        t = np.linspace(0, t_end or self.T_END, 13001)
         vec = {"time": t, "v(vdd)": np.full_like(t, 1.2), "i(vdd)": np.full_like(t, -1e-7)}
         for name in ("xdut.n1", "xdut.n2", "vout", "xdut.w1", "xdut.w2", "xdut.x1.inw",
                      "xdut.x2.inw"):
@@ -130,7 +130,7 @@ class RailPost(unittest.TestCase):
     def settle(t):
         # vout rises to 2.0 V, 3.0 us after enable at 0.2 us; 0 V in power-down
         v = np.where(t < 3.2e-6, 2.0 * (t - 0.2e-6) / 3e-6, 2.0)
-        return np.where((t > 14.2e-6) | (t < 0.2e-6), 0.0, v)
+        return np.where((t > 11.0e-6) | (t < 0.2e-6), 0.0, v)
 
     def test_planted_pair_well_and_settle(self):
         # x2's isolated well at 3.5 V for one sample: its source (vss) to bulk is the pair
@@ -174,6 +174,23 @@ class RailPost(unittest.TestCase):
             self.assertEqual(rc, 0, text)
             self.assertAlmostEqual(fig["well_min_v"], -0.5, places=3)
             self.assertIn("well xdut.w1" if a < b else "well xdut.w2", text)
+
+    def test_band_and_gear(self):
+        # a 30 mV bump inside the first band window, a 60 mV dip inside the second, and a deep
+        # dip in the pd pulse's restart (outside both windows), which must not count
+        def vout(t):
+            v = self.settle(t)
+            v = v + np.where(np.abs(t - 5e-6) < 20e-9, 0.030, 0.0)
+            v = v - np.where(np.abs(t - 10e-6) < 20e-9, 0.060, 0.0)
+            return v - np.where(np.abs(t - 8.5e-6) < 200e-9, 0.5, 0.0)
+
+        def gear(t):
+            return np.where((t > 3e-6) & (t < 7.6e-6) | (t > 9.2e-6) & (t < 9.8e-6), 1.2, 0.0)
+        rc, fig, text = run_post("rail_post.py", self.folder({"vout": vout, "xdut.gear": gear}))
+        self.assertEqual(rc, 0, text)
+        self.assertAlmostEqual(fig["band_max_v"], 2.030, places=3)
+        self.assertAlmostEqual(fig["band_min_v"], 1.940, places=3)
+        self.assertEqual(fig["gear_changes"], 4)
 
     def test_no_settle(self):
         rc, fig, text = run_post("rail_post.py", self.folder({"vout": 1.5}))
@@ -256,6 +273,100 @@ class RegPost(unittest.TestCase):
         short = {name: x[v["time"] < self.T0 + 100 * self.TCLK] for name, x in v.items()}
         with self.assertRaises(ValueError):
             self.clocks(short)
+
+
+class RegGear(unittest.TestCase):
+    def test_share_and_changes(self):
+        t = np.linspace(0, 10e-6, 10001)
+        # 2x from 3 to 7 us: 40 % of the window 1-11 us would be wrong, the window is 1-9 us
+        level = np.where((t >= 3e-6) & (t < 7e-6), 1.2, 0.0)
+        found = reg_post.gear(t, level, 1.2, 1e-6, 9e-6)
+        self.assertAlmostEqual(found["gear_2x_pct"], 50.0, delta=0.05)
+        self.assertEqual(found["gear_changes"], 2)
+        # the complement reads the other share
+        found = reg_post.gear(t, 1.2 - level, 1.2, 1e-6, 9e-6)
+        self.assertAlmostEqual(found["gear_2x_pct"], 50.0, delta=0.05)
+        found = reg_post.gear(t, level, 1.2, 3.5e-6, 6.5e-6)
+        self.assertAlmostEqual(found["gear_2x_pct"], 100.0, delta=0.05)
+        self.assertEqual(found["gear_changes"], 0)
+
+    def test_short_or_garbled_fails(self):
+        t = np.linspace(0, 10e-6, 101)
+        with self.assertRaises(ValueError):
+            reg_post.gear(t, np.zeros(100), 1.2, 1e-6, 9e-6)
+        with self.assertRaises(ValueError):
+            reg_post.gear(t, np.zeros(101), 1.2, 1e-6, 12e-6)
+        with self.assertRaises(ValueError):
+            reg_post.gear(t, np.full(101, np.nan), 1.2, 1e-6, 9e-6)
+
+
+class RegEfficiency(unittest.TestCase):
+    T0, T1, C = 3.1e-6, 13.1e-6, 250e-12
+
+    def waves(self, v0, v1):
+        """vout ramps from v0 at T0 to v1 at T1 and is flat outside; written and read back."""
+        t = np.arange(0, self.T1 + 0.5e-6, 0.5e-9)
+        vout = np.interp(t, [self.T0, self.T1], [v0, v1])
+        path = os.path.join(tempfile.mkdtemp(), "reg.raw")
+        write_raw(path, {"time": t, "v(vout)": vout})
+        return rawfile.read(path)
+
+    def stored(self, v, cout=None, t1=None):
+        return reg_post.stored_energy(v["time"], v["v(vout)"], self.C if cout is None else cout, self.T0,
+                                      t1 or self.T1)
+
+    def test_known_ramp_both_signs(self):
+        # 1/2 250 pF (2.02^2 - 1.98^2) = 20 pJ; 2.0 V x 50 uA x 10 us = 1000 pJ delivered
+        rising = self.stored(self.waves(1.98, 2.02))
+        self.assertAlmostEqual(rising * 1e12, 20.0, delta=0.01)
+        self.assertAlmostEqual(reg_post.efficiency(2.0, 50e-6, 10e-6, rising, 2000e-12), 51.0, delta=0.01)
+        falling = self.stored(self.waves(2.02, 1.98))
+        self.assertAlmostEqual(falling * 1e12, -20.0, delta=0.01)
+        self.assertAlmostEqual(reg_post.efficiency(2.0, 50e-6, 10e-6, falling, 2000e-12), 49.0, delta=0.01)
+
+    def test_window_start_does_not_move_efficiency(self):
+        # a skip pattern: a 30 mV shot every third clock, 50 uA drawn from 250 pF in between, and
+        # a supply that delivers every joule that reached the load or vout at 40 %
+        tclk, iload, eta = 50e-9, 50e-6, 0.40
+        t = np.arange(0, 300 * tclk, 0.25e-9)
+        clock = np.floor(t / tclk).astype(int)
+        shot = (clock % 3 == 0) & (t - clock * tclk > 20e-9)
+        dv = np.where(shot, 30e-3 / (30e-9 / 0.25e-9), 0.0) - iload / self.C * 0.25e-9
+        vout = 1.98 + np.concatenate([[0.0], np.cumsum(dv[1:])])
+        e_load = np.concatenate([[0.0], np.cumsum(0.5 * (vout[1:] + vout[:-1]) * iload * np.diff(t))])
+        e_supply = (e_load + 0.5 * self.C * (vout ** 2 - vout[0] ** 2)) / eta
+        counted, plain = [], []
+        for start in (20, 31, 42):
+            t0, t1 = start * tclk, (start + 200) * tclk
+            sel = (t >= t0 - 1e-15) & (t <= t1 + 1e-15)
+            mean = np.trapezoid(vout[sel], t[sel]) / (t1 - t0)
+            supply = np.interp(t1, t, e_supply) - np.interp(t0, t, e_supply)
+            stored = reg_post.stored_energy(t, vout, self.C, t0, t1)
+            counted.append(reg_post.efficiency(mean, iload, t1 - t0, stored, supply))
+            plain.append(reg_post.efficiency(mean, iload, t1 - t0, 0.0, supply))
+        self.assertLess(max(counted) - min(counted), 0.01)
+        self.assertAlmostEqual(counted[0], 40.0, delta=0.02)
+        self.assertGreater(max(plain) - min(plain), 0.2)
+
+    def test_missing_and_garbled_inputs_fail(self):
+        v = self.waves(1.98, 2.02)
+        path = os.path.join(tempfile.mkdtemp(), "reg.raw")
+        write_raw(path, {"time": v["time"], "v(qdd)": v["v(vout)"]})
+        with self.assertRaises(KeyError):
+            rawfile.read(path)["v(vout)"]
+        for cout in (0.0, -250e-12, float("nan")):
+            with self.assertRaises(ValueError):
+                self.stored(v, cout=cout)
+        with self.assertRaises(ValueError):
+            self.stored(v, t1=self.T1 + 1e-6)
+        garbled = v["v(vout)"].copy()
+        garbled[-2000:] = np.nan
+        with self.assertRaises(ValueError):
+            reg_post.stored_energy(v["time"], garbled, self.C, self.T0, self.T1)
+        with self.assertRaises(ValueError):
+            reg_post.stored_energy(v["time"][:-1], v["v(vout)"], self.C, self.T0, self.T1)
+        with self.assertRaises(ValueError):
+            reg_post.efficiency(2.0, 50e-6, 10e-6, 20e-12, 0.0)
 
 
 class RegBench(unittest.TestCase):

@@ -22,10 +22,19 @@ Vbb2 bb2 0 0
 Vbn1 bn1 0 {2*vdd}
 Vbn2 bn2 0 {2*vdd}
 
-Xcore vdd 0 ven vout p1b p2b b1 b2 bp1b bp2b bb1 bb2 n1 n2 bn1 bn2 pumpcore
+* slice a: M2 in refresh, M4 held off (3x); slice b idle in 3x
+Vs2 s2 0 {vdd}
+Vs2b s2b 0 0
+Vs4 s4 0 {vdd}
+Vs4b s4b 0 0
+Vbs2 bs2 0 0
+Vbs2b bs2b 0 {vdd}
 
-* tub junctions that no extraction brings
-Ctuban1 n1 0 31.7f
+Xcore vdd 0 ven vout p1b p2b b1 b2 bp1b bp2b bb1 bb2 n1 n2 bn1 bn2
++ s2 s2b s4 s4b bs2 bs2b s4 s4b pumpcore
+
+* tub junctions that no extraction brings (n1 holds the tubs of M2 and M4)
+Ctuban1 n1 0 63.4f
 Ctuban2 n2 0 31.7f
 
 .control

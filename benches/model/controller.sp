@@ -5,6 +5,8 @@ dogpump model controller: the controller's kit cells, supply current in regulati
 * 29-40 are the measured regulation clocks. The script includes netlist/ctrl_cells.sp and the
 * kit's standard-cell netlist.
 .param tclk=50n tc0=25n trel=20n
+* gear of the rail's run: sup = 0 regulates in 3x, sup = 1 in 2x from the edge where ready rises
+.param sup=0
 .param tend={tc0 + 40*tclk + 5n}
 
 * the operating point is taken with pd asserted, which resets every flop
@@ -17,17 +19,24 @@ Vclk clks 0 pulse(0 {vdd} {tc0} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 Rclk clks clk 2k
 
 * cmp pattern of the ctrlpower bench: 1 0 0 1 1 1 0 1 0 0 1 1 every 12 clocks, changing 3 ns
-* after the rising edge, through the comparator's latch output
-Vcmpa cmp1 0 pulse(0 {vdd} {tc0 + 3n + 3*tclk} 0.2n 0.2n {3*tclk - 0.2n} {12*tclk} 4)
+* after the rising edge, through the comparator's latch output. With sup = 1 the runs of
+* three lows are cut to two (0 0 0 1 1 0 0 1 0 0 1 1), because a third low in 2x shifts up.
+.param lowrun={3 - sup}
+Vcmpa cmp1 0 pulse(0 {vdd} {tc0 + 3n + 3*tclk} 0.2n 0.2n {lowrun*tclk - 0.2n} {12*tclk} 4)
 Vcmpb cmp2 cmp1 pulse(0 {vdd} {tc0 + 3n + 7*tclk} 0.2n 0.2n {tclk - 0.2n} {12*tclk} 4)
-Vcmpc cmp3 cmp2 pulse(0 {vdd} {tc0 + 3n + 10*tclk} 0.2n 0.2n {3*tclk - 0.2n} {12*tclk} 4)
+Vcmpc cmp3 cmp2 pulse(0 {vdd} {tc0 + 3n + 10*tclk} 0.2n 0.2n {lowrun*tclk - 0.2n} {12*tclk} 4)
 Rcmp cmp3 cmp 5k
 
-Xdut vdd 0 clk pd cmp shot_a shot_b ready byp ctrl_cells
+* supply comparison, held
+Vsup sups 0 {sup*vdd}
+Rsup sups sup 5k
+
+Xdut vdd 0 clk pd cmp sup shot_a shot_b ready byp gear ctrl_cells
 Csa shot_a 0 5f
 Csb shot_b 0 5f
 Crdy ready 0 5f
 Cbyp byp 0 5f
+Cgear gear 0 5f
 
 * supply charge, and the charge that the clock pin takes from its buffer
 Bqdd 0 qdd I=-i(Vdd)
@@ -38,8 +47,8 @@ Cqclk qclk 0 10p
 
 .tran 0.5n {tend}
 .control
-save v(qdd) v(qclk) v(ready) v(byp) v(clk)
+save v(qdd) v(qclk) v(ready) v(byp) v(gear) v(clk)
 run
-write controller.raw v(qdd) v(qclk) v(ready) v(byp) v(clk)
+write controller.raw v(qdd) v(qclk) v(ready) v(byp) v(gear) v(clk)
 .endc
 .end

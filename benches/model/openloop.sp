@@ -14,20 +14,24 @@ Vpd pd 0 0
 Vshot shot 0 {shots*vdd}
 
 * the rail's phases, drivers and core
-Xno vdd 0 clk pd shot shot ven ckc a_p1 a_p1b a_p2 a_p2b b_p1 b_p1b b_p2 b_p2b nonoverlap
+* gear held at 3x
+Vgear gear 0 0
+Xno vdd 0 clk pd shot shot ven ckc a_p1 a_p1b a_p2 a_p2b b_p1 b_p1b b_p2 b_p2b
++ gear a_q2 a_s2 a_s2b a_s4 a_s4b b_q2 b_s2 b_s2b b_s4 b_s4b nonoverlap
 Xda1 vdd 0 a_p2b a_b1 capdrv wn=3u
-Xda2 vdd 0 a_p2 a_b2 capdrv
+Xda2 vdd 0 a_q2 a_b2 capdrv
 Xdb1 vdd 0 b_p2b b_b1 capdrv wn=3u
-Xdb2 vdd 0 b_p2 b_b2 capdrv
-Xcore vdd 0 ven vout a_p1b a_p2b a_b1 a_b2 b_p1b b_p2b b_b1 b_b2 a_n1 a_n2 b_n1 b_n2 pumpcore
+Xdb2 vdd 0 b_q2 b_b2 capdrv
+Xcore vdd 0 ven vout a_p1b a_p2b a_b1 a_b2 b_p1b b_p2b b_b1 b_b2 a_n1 a_n2 b_n1 b_n2
++ a_s2 a_s2b a_s4 a_s4b b_s2 b_s2b b_s4 b_s4b pumpcore
 
 * tub junctions and wire loads, as the rail carries them
-Ctuban1 a_n1 0 31.7f
+Ctuban1 a_n1 0 63.4f
 Ctuban2 a_n2 0 31.7f
-Ctubbn1 b_n1 0 31.7f
+Ctubbn1 b_n1 0 63.4f
 Ctubbn2 b_n2 0 31.7f
 Ctubvdd vdd 0 93.6f
-Ctubven ven 0 87.8f
+Ctubven ven 0 117.1f
 Cwap1b a_p1b 0 15f
 Cwap2b a_p2b 0 15f
 Cwbp1b b_p1b 0 15f

@@ -191,6 +191,8 @@ class Bench:
         self.rail.vout = vout
         if not self.clock_started:
             self.dut.cmp.value = int(self.cmp)
+            # the model's rail has no 2x gear yet, so the supply comparison holds the controller in 3x
+            self.dut.sup.value = 0
             self.clock_started = True
             Clock(self.dut.clk, self.period_ns, unit="ns").start(start_high=False)
         # pd is written even where it stands high, which gives the RTL's reset its edge at

@@ -60,9 +60,10 @@ stays off there, and at the slow corners both fire.
 
 | block | contents | notes |
 |---|---|---|
-| pumpslice | flying caps C1 and C2 (four 1 pF cap_cmim units each), three bootsw, one boost2x | M1 from vdd to n1 (L 0.45 um), M2 from n1 to n2 and M3 from n2 to vout (L 0.6 um, since their gates reach d + vdd) |
-| bootsw | transfer switch M in an isolated p-well on d, bootstrap cap C_B, refresh switch S1 (isolated well on ven), bottom-plate switch S3, joining switch S6 (hv PMOS, n-well on d) | S6's gate is the 2vdd clock for M2 and M3 and the 0/vdd phase for M1, so S6 is off during refresh and no crowbar runs from d to vss |
-| boost2x | two buffers, two 1.54 pF pump caps (each four 16 um units), cross-coupled hv NMOS pair in an isolated well on vdd | outputs swing from vdd to about 1.94 vdd; the isolated well avoids the body effect that stalls it at ss |
+| pumpslice | flying caps C1 and C2 (four 2 pF cap_cmim units each), four bootsw, one boost2x, two lvlshift | M1 from vdd to n1 (L 0.45 um), M2 from n1 to n2, M3 from n2 to vout and M4 from n1 to vout (L 0.6 um, since their gates reach d + vdd) |
+| bootsw | transfer switch M in an isolated p-well on d, bootstrap cap C_B, refresh switch S1 (isolated well on ven), bottom-plate switch S3, joining switch S6 (hv PMOS, n-well on d) | S6's gate is the 2vdd clock for M3, the 0/vdd phase for M1 and a level shifter's 0/vhh output for M2 and M4, so S6 is off during refresh and in a held-off gear and no crowbar runs from d to vss |
+| boost2x | two buffers, two 1.54 pF pump caps (each four 16 um units), cross-coupled hv NMOS pair in an isolated well on vdd, vhh selector (two hv PMOS and a 0.2 pF MIM) | outputs swing from vdd to about 1.94 vdd; the isolated well avoids the body effect that stalls it at ss |
+| lvlshift | cross-coupled hv level shifter on vhh with an output inverter | drives a held-off S6 gate to vhh and an active one to 0 |
 
 | bootsw port | function |
 |---|---|
@@ -70,7 +71,7 @@ stays off there, and at the slow corners both fire.
 | ven | refresh supply: vdd while enabled, 0 in power-down |
 | phb | 0/vdd, high during refresh (drives S3) |
 | ck2 | vdd/2vdd, 2vdd during refresh (drives S1) |
-| hg | gate of S6: ck2 for M2 and M3, phb for M1 |
+| hg | gate of S6: ck2 for M3, phb for M1, a level shifter's output for M2 and M4 |
 
 Each shot ends with b2 falling while M3 is still on, so vout conducts back into n2 until S3 has
 pulled the bootstrap down. S3 is 6 um wide to keep that window short; at 1 um the drawn core lost
@@ -78,28 +79,94 @@ pulled the bootstrap down. S3 is 6 um wide to keep that window short; at 1 um th
 cap's parasitic to the substrate, is placed on B, because on A it lowers the boost ratio r and
 with it the end-of-transfer drive of M3, the switch with the highest input voltage.
 
+## Gear
+
+The pump runs at one of two ratios. In 3x, the gear described above, each slice is the two-stage
+pump, and its efficiency cannot pass Vout/(3 vdd): 55.6 % at 1.2 V and 50.5 % at 1.32 V. In 2x
+each slice works as a doubler on C1, whose ceiling is Vout/(2 vdd), 83 % at 1.2 V. M1 refills n1
+from vdd in the shot as in 3x, and in the idle phase, with C1's bottom high and n1 near 2 vdd, a
+fourth bootstrapped switch M4 (n1 to vout, isolated p-well on n1) delivers into vout. M2 is held
+off and C2's bottom stays high, so n2 sits near vout between the body diodes of M2 and M3. M3 is
+still switched with p2 and moves nothing. C1 and C2 are 8 pF each (four 2 pF units), equal so
+that the 3x node levels stay as they were, and sized so that two 2x slices carry 65 uA where the
+supply comparison still allows 2x.
+
+2x needs a supply above about 1.15 V. The supply comparison (supcmp) compares vdd through its own
+rhigh divider with vref and allows 2x above its upper threshold, until vdd falls below its lower
+one. The slow corners at 1.08 V therefore run in 3x, and tt and ff_hot run in 2x.
+
+### Rules of the controller
+
+| rule | reason |
+|---|---|
+| 3x through start-up and until ready; pd clears the gear | start-up and the bypass are those of 3x |
+| down-shift to 2x when ready, sup = 1 and no hold runs | the supply decides, not the 3x duty |
+| in 2x both slices fire on every low sample | one 2x slice carries less than 50 uA near the threshold |
+| the third low in a row in 2x, or a sample with sup = 0, shifts up at once | a capacity shortfall, or a supply that has fallen |
+| no down-shift for 64 clocks after an up-shift | the gear does not cycle at a load near 2x's capacity |
+| the gear is registered with the shots on the falling edge | it changes in the idle phase, never inside a shot |
+
+The gear flop and the 64-clock counter sit behind a clock gate of their own, which opens only at a
+gear change or while the counter runs. Its latch is fed the inverted clock, because the up-shift
+depends on cmp and sup, which settle only after the rising edge.
+
+### Gear changes in the slice
+
+The non-overlap block turns the gear into each slice's controls. C2's bottom is driven by
+p2 OR gear, so it rises with the gear, in the idle phase while M2 still joins n1 and n2: both nodes
+rise by vdd/2 and the slice's first shot in 2x delivers only what n2 holds above vout. M2 is
+held off from the idle after that first shot (a latch set by p2 while the gear is set), and M4
+switches only from the idle after the second shot, because n1 stands at 2 vdd in the idle after
+the first and its delivery on top of the first shot doubled that clock's charge. On an up-shift
+all three clear at once: C2's bottom falls in the idle, M2 closes and joins n1 and n2 near 1.4 V,
+and M4 is held off. The first 3x shot after an up-shift therefore peaks below the steady 3x level.
+
+### Held-off switches
+
+A switch held off by the gear keeps S3 on, so B sits at vss, and S1 refreshes A to ven in every
+shot, so its gate stays at vdd. Its S6 must then be off with n1 at up to 2 vdd on its source. A
+0/vdd gate would let it conduct from n1 through S3 whenever n1 - vdd passed the PMOS threshold,
+so the S6 gates of M2 and M4 come from level shifters (lvlshift) that swing 0 to vhh. vhh is the
+higher of the slice's two 2vdd clocks, taken through two cross-gated hv PMOS onto a 0.2 pF MIM,
+and stays near 2 vdd whatever the gear, because the slice's generator runs in every shot. Each
+shifter ends in an inverter on vhh, so its output rises as soon as its strong side flips: an
+unbuffered shifter let B's fall kick the output 0.46 V below vss through S6's gate-drain
+capacitance. A copy of a held-off switch with d at 2 vdd draws under 30 nA from d at every
+corner (bootsw bench, rows r21_hold_m4 and r21_hold_m2).
+
+### Decision timing
+
+In 2x the charge lands as the idle phase returns, at the rising edge where the comparator used to
+decide. The comparator's clock ckc therefore rises only after a second RC delay in the non-overlap
+block, 8 to 12 ns after the rising edge of clk, when M4's delivery has settled within a few
+tens of mV. It still falls with clk, and the controller samples on that edge.
+
 ## Layout of the core
 
-The core measures 288.5 um by 112.9 um (32,557 um^2) and holds the two slices one above the
-other, slice a below. Each slice has C1 and C2 on the left, each a 2 x 2 array of 25.8 um
-cap_cmim units with the tops joined on TopMetal1 and the bottoms on Metal5. To their right is a
-row of the three switches and the 2vdd generator. Each switch is drawn as S3 on the substrate,
-S6 inside the NWell ring of M's tub, M in its nBuLay tub, and S1 in its own tub on ven, with its
-bootstrap cap (20 um for M1, 25.8 um for M2 and M3) above the row. Supplies, phases and the 2vdd
-clocks run on Metal3 under the row, and TopMetal2 carries n1, n2, vout and vdd across it. No
-dummy units are drawn, because the pump depends on the total of each cap and not on matching
-between units.
+The core measures 424.5 um by 160.9 um (68,306 um^2) and holds the two slices one above the
+other, slice a below. Each slice has C1 and C2 on the left, each a 2 x 2 array of 36.5 um
+cap_cmim units with the tops joined on TopMetal1 and the bottoms on Metal5. Magic's cap_cmim
+generator limits a side to 30 um unless it is given wmax and lmax, which the script sets. To the
+right is a row of the four switches, the 2vdd generator with its vhh selector and cap, and the two
+level shifters. Each switch is drawn as S3 on the substrate, S6 inside the NWell ring of M's tub,
+M in its nBuLay tub, and S1 in its own tub on ven, with its bootstrap cap (20 um for M1, 25.8 um
+for M2 to M4) above the row. Supplies, phases, the held-off gates' inputs and outputs, vhh and
+the 2vdd clocks run on Metal3 under the row, and TopMetal2 carries n1, n2, vout and vdd across
+it. No dummy units are drawn, because the pump depends on the total of each cap and not on
+matching between units.
 
 Every tub ring is tied to the net of the p-well inside it (M1 and the charging pair on vdd, S1
-on ven, M2 on n1, M3 on n2). Magic's extraction has no device for the tub, so lvs sees a ring's
-net only where S6 has its bulk in it. The ring check (ring_check row) reads every ring and
+on ven, M2 and M4 on n1, M3 on n2). Magic's extraction has no device for the tub, so lvs sees a
+ring's net only where S6 has its bulk in it. The ring check (ring_check row) reads every ring and
 p-well off the GDS. The tubs' junction capacitance, which no extraction brings, is carried in the
-rail as fixed capacitors: 31.7 fF on each of n1 and n2 of both slices, 93.6 fF on vdd and
-87.8 fF on ven, the zero-bias values of the kit's isolation-box diode for the drawn areas and
-perimeters.
+rail as fixed capacitors: 63.3 fF on n1 and 31.7 fF on n2 of each slice, 93.6 fF on vdd and
+117.1 fF on ven, the zero-bias values of the kit's isolation-box diode for the drawn areas and
+perimeters. The n-wells on vhh (about 64 fF a slice) are not carried, since vhh is inside the
+slice; they only slow vhh's first charge-up.
 
-The bootstrap nodes are labelled in the top cell and appear in the extracted netlist as
-xa_xm1_a to xb_xm3_a, so the benches probe them on the drawn core.
+The bootstrap nodes and the gear's gate nets are labelled in the top cell and appear in the
+extracted netlist as xa_xm1_a to xb_xm4_a, xa_ck1h, xa_h2, xa_h4 and xa_vhh (and slice b's), so
+the benches probe them on the drawn core.
 
 ![pumpcore layout](pumpcore_layout.png)
 

@@ -387,3 +387,91 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
   falls, as it holds vref_f. fb is then within 0.04 mV of half of vout from 0.2 us on (divider
   alone at ss_cold), and the ripple bench gave 28.2 mV at ss_cold and 27.2 mV at ss_hot, where
   the whole run of d7c251e had given 34.5 and 31.9 mV.
+
+## Held-off gate generator never pumped
+- Symptom: on paper, a first held-off gate for M4's S6 from a second boost2x whose input was
+  held high in 3x: its output would stay near vdd - Vt instead of 2 vdd.
+- Cause: a boost2x output reaches 2 vdd only after its input has toggled, because the pump cap
+  is charged in the other phase. A held input never charges it, and an S6 gate at vdd - Vt
+  conducts with n1 at 2 vdd.
+- Fix: held-off S6 gates come from level shifters on vhh, the higher of the slice's two 2vdd
+  clocks, which toggle in every shot of either gear.
+
+## Level shifter's output kicked below vss
+- Symptom: rail bench at tt on the schematic: 3.10 V drain to source on the level shifter's
+  load PMOS (xdut.xcore.xa.xl2.xp1) at 11.18 us.
+- Cause: the unbuffered shifter's output rose through its weak load while S3 already pulled B
+  down, and B's fall coupled through S6's gate-drain capacitance pushed the output 0.46 V below
+  vss.
+- Fix: an inverter on vhh drives the output from the shifter's strong side.
+
+## Shift into 2x delivered two shots at once
+- Symptom: rail bench at tt on the schematic, step to 1.32 V: vout 2.074 V at the down-shift,
+  24 mV over the 2.05 V band. A review run gave 13.7 pC a slice on that decision at ff_hot,
+  against 5.2 pC in steady 2x.
+- Cause: C2's bottom was parked in the slice's first 2x shot, which was therefore a whole 3x shot
+  through M3, and M4 delivered n1 at 2 vdd in the idle right after it.
+- Fix: C2's bottom rises with the gear in the idle while M2 still joins n1 and n2, and M4
+  switches only from the slice's second shot (doc/design.md, Gear changes in the slice).
+
+## Supply comparison stopped the rail
+- Symptom: `signoff sim signoff/dogpump.toml reg --corner ff_hot --at iload=50u` on the schematic
+  stopped with "timestep too small" at 2.1333 us, 8.3 ns after a rising edge, where ckc rises.
+  The same deck with sup tied high through a resistor ran through.
+- Cause: the first supply comparison decided on one ckc edge in four through a dynamic
+  divide-by-4 and a StrongARM with 0.15 um latch devices; its regeneration and kicks were far
+  faster than the 0.2 ns step limit allows.
+- Fix: a continuous-time comparator on the divider tap, latched on ckc by static logic.
+
+## Output ripple over 50 mV in 2x
+- Symptom: ripple bench at ff_hot on the schematic: 51.3 mV with 250 pF on vout.
+- Cause: in 2x both slices fire on every low, about 9-10 pC a decision at 1.32 V.
+- Fix: 140 pF of hv gate in the reservoir instead of 105 pF (Ctot about 285 pF).
+
+## Bypass discharged vout into vdd on a warm restart
+- Symptom: at ss_cold a 60 ns pd pulse in regulation took vout from 1.86 V to 1.42 V during the
+  start-up hold (a rail deck with the pulse, commit 6a4d574).
+- Cause: the bootstrapped NMOS bypass conducts both ways, and it was enabled with vout above vdd.
+- Fix: outstage turns the bypass on only after a sense circuit has seen vout below vdd. It trips
+  36-86 mV below vdd, draws current only during the hold, and a latch keeps the bypass on once
+  set.
+
+## Stack node lifted above vdd as pd fell
+- Symptom: 1.46 V source to bulk on xdut.xno.xsb.xn2.xna at ff, 1.32 V and -20 C, with a 300 ns
+  pd pulse in regulation.
+- Cause: pdb was the top input of nov_nand3. When its gate rose over a floating stack node, the
+  channel filled from that node and lifted it.
+- Fix: pdb at the bottom of the stack, the window above it, the dead-time input at the top.
+  With the window at the top the node went to -0.21 V when the dead-time input fell.
+
+## Floating node in the bypass enable latch
+- Symptom: 1.49 V drain to source on a thin-oxide PMOS of the new outstage latch at ff, -20 C.
+- Cause: two series PMOS gates rose together over a floating middle node, which then sat above
+  vdd while the bypass pulled vdd down.
+- Fix: one weak keeper (0.3/1 um, gate go) replaces the stack.
+
+## Efficiency moved with the window's start
+- Symptom: 0.27 points between 200-clock windows starting 20, 30 and 40 clocks after the
+  pre-charge opens, at ff_hot (commit 6a4d574).
+- Cause: the energy stored on vout's capacitance over the window was left out.
+- Fix: 1/2 C (V1^2 - V0^2) is added, with C measured at the run's corner (benches/model/output.sp).
+
+## Flying caps drawn too small
+- Symptom: the 36.5 um cap array came out 63 um wide instead of 76 um, and Magic only printed
+  "Capacitor width must be <= 30.0" on stderr.
+- Cause: Magic's cap_cmim generator limits each side to 30 um by default, although the kit allows
+  up to 5625 um^2 a MIM (rule MIM.g).
+- Fix: `wmax 40 lmax 40` with the unit's parameters; lvs then reads 36.5 um.
+
+## TopMetal1 spacing between the slices
+- Symptom: four TM1.b errors (1.64 um) at y = 83 um after slice b was moved down.
+- Cause: the TopMetal1 top plates of the two slices' flying-cap arrays were closer than 1.64 um.
+- Fix: slice b's row at 90.55 um, 2.0 um between the arrays.
+
+## Supply comparison: first cut
+- Symptom: 2.0 uA at tt deciding on every clock; thresholds that moved 6.5 mV with the ramp
+  speed; 27 nA through the string in pd at ff_hot.
+- Cause: each decision refilled the input pair's channel (about 25 fC); the rhigh string's body
+  capacitance to ground made the tap lag; a single cut-off NMOS leaked.
+- Fix: the second cut is a continuous-time comparator (no decision charge), a top cap on the tap
+  sized against the string's body capacitance, and a stack of two cut-off devices.
