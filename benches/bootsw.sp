@@ -14,6 +14,8 @@ dogpump bootsw: gate drive and settling of the transfer switches, and the held-o
 * diode conducts from d to e in the pumping direction and is not a helper. hold4_na and hold2_na
 * are the mean currents from d over the last 10 clocks of each gear, in nA.
 .include ../netlist/pumpcore.sp
+* the held-off copies are schematic switches, also where the core is the extracted layout
+.include ../netlist/bootsw.sp
 .param tclk=50n
 Vdd vdd 0 {vdd}
 * clock: a core clock buffer's output, 200 ohm, 0.2 ns edges

@@ -17,6 +17,7 @@ Spre vout pre rel 0 swpre
 .model swpre sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 Vrs rs 0 pwl(0 1 0.1u 1 {0.1u+1n} 0)
 Sref vref xdut.vref_f rs 0 swref
+Ssup vref xdut.xsup.vrf rs 0 swref
 .model swref sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 
 * the step limit that the datasheet gives integrators

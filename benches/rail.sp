@@ -25,10 +25,12 @@ Cload vout 0 100p
 Vil il 0 pwl(0 50 4.2u 50 4.21u 5 4.6u 5 4.61u 50 6.3u 50 6.31u 5 7u 5 7.01u 50)
 Bload vout 0 I=1e-6*v(il)*tanh(max(v(vout),0)/0.05)
 
-* The 1.0 V reference is up long before enable: its filter inside the rail (0.5 Mohm, 4 pF)
-* is settled through a switch that opens as pd falls. Every other node starts at 0 V.
+* The 1.0 V reference is up long before enable: its filters inside the rail (0.5 Mohm and 4 pF
+* before the comparator, 1.55 Mohm and 1.06 pF in the supply comparison)
+* are settled through switches that open as pd falls. Every other node starts at 0 V.
 Vrs rs 0 pwl(0 1 0.2u 1 {0.2u+1n} 0)
 Sref vref xdut.vref_f rs 0 swref
+Ssup vref xdut.xsup.vrf rs 0 swref
 .model swref sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 
 * step held to 0.2 ns across the comparator's regeneration (doc/failures.md)

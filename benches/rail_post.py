@@ -20,8 +20,9 @@ MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 TWO = {"cap_cmim": 2}
 RES = {"rhigh", "rppd", "rsil"}
 T_PD_FALL, T_STEP1, T_PD_RISE, T_END = 0.2e-6, 4.2e-6, 11.0e-6, 13.0e-6
-# regulation through the load and supply steps, before the pd pulse and after its restart
-BANDS = ((4.0e-6, 7.6e-6), (9.3e-6, 11.0e-6))
+# regulation through the load and supply steps: after start-up and before the pd pulse, and from
+# the restart's ready (about 9.5 us) on
+BANDS = ((4.0e-6, 7.6e-6), (9.6e-6, 11.0e-6))
 TCLK = 50e-9
 
 

@@ -26,10 +26,12 @@ Vpre pre 0 2.0
 Vrel rel 0 pwl(0 1 {trel} 1 {trel+1n} 0)
 Spre vout pre rel 0 swpre
 .model swpre sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
-* The 1.0 V reference is up long before enable: its filter inside the rail (0.5 Mohm, 4 pF)
-* is settled through a switch that opens as pd falls.
+* The 1.0 V reference is up long before enable: its filters inside the rail (0.5 Mohm and 4 pF
+* before the comparator, 1.55 Mohm and 1.06 pF in the supply comparison)
+* are settled through switches that open as pd falls.
 Vrs rs 0 pwl(0 1 0.1u 1 {0.1u+1n} 0)
 Sref vref xdut.vref_f rs 0 swref
+Ssup vref xdut.xsup.vrf rs 0 swref
 .model swref sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 * The divider's string is held at its shares of the pre-charged 2.0 V until pd falls, as the
 * output of a rail that has run for a while would be. From 0 V the compensated string left fb

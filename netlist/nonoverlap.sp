@@ -92,12 +92,14 @@ xpk3 park parkb vdd vss nov_inv
 * M4 opens only from the slice's second shot in 2x. In the idle after the first one n1 is at 2vdd,
 * and M4 delivering it there, on top of the first shot's charge, put 74 mV over the band at 1.32 V.
 * parked is park held through each shot: a latch transparent in the idle, and while gear is low.
-xpd0 p1b gear ke vdd vss nov_nand2
-xpd1 park ke ks vdd vss nov_nand2
-xpd2 parkb ke kr vdd vss nov_nand2
-xpd3 ks parkedb parked vdd vss nov_nand2
-xpd4 kr parked parkedb vdd vss nov_nand2
-xpe1 p2 parked tn vdd vss nov_nand2
+* narrow lower devices: parked, park and gear switch under an upper device that is off, and
+* at 1 um the stack node was kicked to 1.55 V across the upper device at ss_cold
+xpd0 p1b gear ke vdd vss nov_nand2 wnb=0.3u
+xpd1 park ke ks vdd vss nov_nand2 wnb=0.3u
+xpd2 parkb ke kr vdd vss nov_nand2 wnb=0.3u
+xpd3 ks parkedb parked vdd vss nov_nand2 wnb=0.3u
+xpd4 kr parked parkedb vdd vss nov_nand2 wnb=0.3u
+xpe1 p2 parked tn vdd vss nov_nand2 wnb=0.3u
 xpe2 tn t4 vdd vss nov_inv
 xpe3 park4 t4 y4 vdd vss nov_nor2
 xpe4 gb y4 park4 vdd vss nov_nor2

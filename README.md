@@ -5,32 +5,35 @@ product chip: 5 to 50 uA into 100 pF for the array's margin-read and program-ver
 from the 1.08-1.32 V core supply, -20 to 85 C. It is a two-stage charge pump of
 bootstrapped-gate transfer switches (San, Kobayashi et al., circuit 2) in two equal slices,
 regulated by pulse skipping at a 20 MHz clock: a StrongARM comparator compares half the output
-against the 1.0 V reference once a clock, and a SystemVerilog controller fires slice a on each low
-sample and slice b with it while its strength state is set.
+against the 1.0 V reference once a clock, and a SystemVerilog controller fires the slices on low
+samples. The pump runs at one of two ratios. Below about 1.15 V it works as a tripler (3x); above
+it, where a supply comparison allows, each slice works as a doubler (2x) through a fourth switch,
+which lifts the efficiency at 50 uA from about 40 % to over 50 % at typical.
 
 ```
- clk (20 MHz) ──┬──────────────────────────────────────────┐
-                v                                          v
- pd ──> ctrl.sv ──shot_a, shot_b──> nonoverlap ──p1, p2──> capdrv x4 ──> flying-cap bottoms
-   │      ^   ├─ ready                 │  (per slice; window 4 ns after clk falls,  │
-   │      │   └─ byp (16-clock hold)   │   dead time 1-2 ns, all released in pd)     │
-   │      │                            └──p1b, p2b, ven──> pumpcore (2 slices) <─────┘
-   │      │                                  each: vdd -M1- n1 -M2- n2 -M3- vout,
-   │      └── cmp <── strongarm <── fb <── divider <── vout      3 bootsw, 1 boost2x
+ clk (20 MHz) ──┬──────────────────────────────────────────────┐
+                v                                              v
+ pd ──> ctrl.sv ──shot_a, shot_b, gear──> nonoverlap ──p1, p2, q2──> capdrv x4 ──> flying-cap bottoms
+   │      ^   ├─ ready                       │  (window 4 ns after clk falls, dead time 1-2 ns,
+   │      │   └─ byp (16-clock hold)         │   gear park per slice, all released in pd)
+   │      │                                  └──p1b, p2b, s2, s4, ven──> pumpcore (2 slices)
+   │      ├── sup <── supcmp <── vdd, vref          each: vdd -M1- n1 -M2- n2 -M3- vout, n1 -M4- vout
+   │      └── cmp <── strongarm <── fb <── divider <── vout      4 bootsw, 1 boost2x, 2 lvlshift
    │                    ^ vref_f <── refrc <── vref (1.0 V)        │
-   └── pd: discharge (divider) ─────────── outstage: 150 pF reservoir, start-up bypass
+   └── pd: discharge (divider) ─────────── outstage: 182 pF reservoir, start-up bypass
 ```
 
 | block | file | what it is |
 |---|---|---|
 | rail | netlist/dogpump.sp | wiring only; ports vdd vss clk vref pd vout ready |
-| pump core | netlist/pumpcore.sp, pumpslice.sp, bootsw.sp, boost2x.sp | two slices; sg13_hv switches in isolated wells, cap_cmim 4 x 1 pF flying caps |
-| non-overlap | netlist/nonoverlap.sp | clock buffer (stopped by pd), shot window, dead time, pd state, ven |
+| pump core | netlist/pumpcore.sp, pumpslice.sp, bootsw.sp, boost2x.sp, lvlshift.sp | two slices; sg13_hv switches in isolated wells, cap_cmim 4 x 2 pF flying caps a node, level shifters for the held-off switches' S6 gates |
+| non-overlap | netlist/nonoverlap.sp | clock buffer (stopped by pd), shot window, dead time, gear park of each slice, pd state, ven, comparator clock |
 | cap driver | netlist/capdrv.sp | tapered driver for one flying-cap bottom |
 | divider, reference filter | netlist/divider.sp, refrc.sp | rhigh 2:1 with MIM compensation and pd discharge; matched RC on vref |
 | comparator | netlist/strongarm.sp | StrongARM with NAND SR latch, sg13_lv |
-| output stage | netlist/outstage.sp | 150 pF reservoir (hv MOS and MIM), NMOS start-up bypass with a bootstrapped gate |
-| controller | rtl/ctrl.sv (netlist/ctrl.sp runs it in ngspice through d_cosim) | falling-edge sampling, 16-clock start-up hold, strength state, ready |
+| supply comparison | netlist/supcmp.sp | vdd through an rhigh divider against vref, continuous-time comparator with hysteresis, sampled on the comparator clock |
+| output stage | netlist/outstage.sp | 182 pF reservoir (hv MOS and MIM), NMOS start-up bypass with a bootstrapped gate, enabled only once vout has been seen below vdd |
+| controller | rtl/ctrl.sv (netlist/ctrl.sp runs it in ngspice through d_cosim) | falling-edge sampling, 16-clock start-up hold, strength state, gear, ready |
 
 ## Results
 
@@ -207,21 +210,23 @@ While designing, run one bench at one corner:
 
 | bench | deck | figures |
 |---|---|---|
-| reg | benches/reg.py (runs reg.sp with regfixture.inc, and at 50 uA the controller's kit cells alone in benches/model/controller.sp) | vout_mean_v over 200 clocks after 20 from a pre-charged output; eff_pct and idd_ua at 50 uA with the cells' regulation current added (supply charge and energy from integrators); eff_rtl_pct, idd_rail_ua, idd_cells_ua; shots, q_shot_pc, idd_skip_ua |
+| reg | benches/reg.py (runs reg.sp with regfixture.inc, vout's capacitance at the corner with benches/model/output.sp, and at 50 uA the controller's kit cells alone in benches/model/controller.sp in the rail's gear) | vout_mean_v over 200 clocks after 20 from a pre-charged output; eff_pct and idd_ua at 50 uA with the cells' regulation current added (supply charge and energy from integrators, energy left on vout's capacitance counted); eff_rtl_pct, idd_rail_ua, idd_cells_ua, e_stored_pj, cout_pf; gear_2x_pct and gear_changes in the window; shots, q_shot_pc, idd_skip_ua |
 | plain | benches/plain.sp | shots, vout_mean_v: 40 clocks of regulation at 50 uA with an ideal supply and 0.2 ns clock, no breakpoints, the datasheet's 0.2 ns step limit |
 | ripple | benches/ripple.sp | ripple_mv with a 50 mV, 1 MHz, 1 ns-edge square wave on vdd |
-| rail | benches/rail.sp (+ rail_post.py) | from all nodes at 0 V: enable at 0.2 us with 50 uA, 5 uA from 10.2 us, 50 uA from 12.2 us, power-down at 14.2 us, end at 16.7 us. t_settle_us, vmax_v (every terminal pair of every device, bulk and wells, every time point), lv_vmax_v, well_min_v, byp_gap_mv, idd_pd_ua |
+| rail | benches/rail.sp (+ rail_post.py) | from all nodes at 0 V: enable at 0.2 us with 50 uA at the corner's supply, 5 uA from 4.2 to 4.6 us, supply ramped to 1.32 V at 5.0 us (2x at every corner), 5 uA from 6.3 to 7.0 us, a 60 ns pd pulse at 7.6 us, supply ramped to 1.08 V at 9.5 us (3x), power-down at 11.0 us, end at 13.0 us. t_settle_us, vmax_v (every terminal pair of every device, bulk and wells, every time point), lv_vmax_v, well_min_v, byp_gap_mv, band_min_v and band_max_v (4.0-7.6 us and 9.3-11.0 us), gear_changes, idd_pd_ua |
 | offset | benches/offset.sp | offset_mv, one mismatch sample with the rail's source impedances on both inputs (50 fixed seeds) |
-| bootsw | benches/bootsw.sp | gate drive A - E and D - E of M1-M3 at the end of transfer; iout open loop at 2.0 V |
+| bootsw | benches/bootsw.sp | 40 clocks of slice a in 3x, then 40 in 2x: gate drive A - E and D - E of M1-M4 at the end of transfer; iout and iout2x open loop at 2.0 V; hold4_na and hold2_na, the current from d at 2vdd of a copy of M4 held off in 3x and of M2 held off in 2x |
 | boost2x | benches/boost2x.sp | 2vdd clock levels after 20 clocks from 0 V |
-| nonoverlap | benches/nonoverlap.sp | dead time, window delay, pd state |
+| nonoverlap | benches/nonoverlap.sp | dead time, window delay, pd state, ckc_rise_ns, C2's bottom parked and cleared with the gear |
+| supcmp | benches/supcmp.sp | vth_up_v, vth_dn_v and hyst_mv on a 1.10-1.20-1.10 V supply ramp, idd_ua, lv_vmax_v, idd_pd_ua, sup_delay_ns; a 20-sample mismatch run of vth_dn_v |
 | logic | tests/run_logic.sh, tests/ctrl_tb.sv, tests/cases/ | failures of the controller's self-checking testbench |
 | divratio | benches/divratio.sp | ratio_err_pct, the divider's ratio against one half, one mismatch sample (50 fixed seeds) |
 | ctrlpower | benches/ctrlpower.sp | idd_ua, idd_pd_ua and tcq_ns of the controller's kit cells (netlist/ctrl_cells.sp) |
-| corecurrent (pumpcore) | benches/corecurrent.sp | iout_ua, the extracted core's open-loop output current at 2.0 V |
+| corecurrent (pumpcore) | benches/corecurrent.sp | iout_ua, the extracted core's open-loop output current at 2.0 V in 3x |
+| corecurrent2x (pumpcore) | benches/corecurrent2x.sp | iout2x_ua, the same in 2x from a 1.15 V supply, the gear's lower threshold |
 | model | model/bench.py (+ blocks.py, benches/model/, tests/cocotb/) | ol_err_pct, vout_mean_v (5, 20, 50 uA at -12 and +12 mV), cocotb_failures, q_ovh_pc, i_fixed by block, eff_model_pct, ripple_model_mv |
 | reset | tests/run_reset.sh, tests/reset_tb.sv | failures: unknown or wrong outputs through pd pulses of every length and phase |
-| flow | flow/run.sh (ORFS, ihp-sg13g2) | drc_violations, setup and hold slack at the slow and fast corners, shot_a/shot_b clock-to-output delay |
+| flow | flow/run.sh (ORFS, ihp-sg13g2) | drc_violations, setup and hold slack at the slow and fast corners, shot_a, shot_b and gear clock-to-output delay |
 | ringcheck (pumpcore) | layout/ringcheck.py | ring_mismatches, tub rings and p-wells on the GDS against the bulks of the extracted devices |
 
 ## Verification
@@ -231,7 +236,9 @@ Besides signoff's checks, tests/test_measure.py tests the project's own measurem
 planted terminal pair over 3.3 V found and named, wells below the substrate, a settle time,
 unequal values in both orders wherever a worst is picked, an extracted-style netlist with plain C
 and R elements inside a block, the skip-only current at two scales, and missing, truncated and
-garbled raw files, which must fail. They run first in `make test`.
+garbled raw files, which must fail; the stored-energy term and the efficiency with a known ramp and
+with a skip pattern whose true efficiency is known, read from windows at three starts; the band
+and gear figures of the rail bench and the reg bench's gear share. They run first in `make test`.
 
 The specification asks for two kit rules (LU.b, the substrate ties within 20 um of N+ outside a
 well, and the wide-metal spacing) to be measured in a script of the project's own. Both are part
