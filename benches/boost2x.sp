@@ -14,10 +14,12 @@ vdd vdd 0 pwl(0 0 1n {vdd})
 vss vss 0 0
 vin  in  0 pulse(0 {vdd} 26n 0.3n 0.3n 26.2n 50n)
 vinb inb 0 pulse(0 {vdd} 1n  0.3n 0.3n 26.2n 50n)
-xdut vdd vss in inb ck2 ck2b boost2x
-* hv gate load of each output (S1 and helper gates of three bootstrapped switches)
+xdut vdd vss in inb ck2 ck2b ckmax boost2x
+* hv gate load of each output (S1 and helper gates of the bootstrapped switches), and of vhh
+* the two level shifters' wells and output stages
 cl1 ck2  0 60f
 cl2 ck2b 0 60f
+cl3 ckmax 0 70f
 .ic v(ck2)=0 v(ck2b)=0
 
 .tran 0.02n 1030n

@@ -59,14 +59,17 @@ Cqb2 qb2 0 1n
 Bqb3 0 qb3 I=i(v.xcore.xa.vs3m3)
 Cqb3 qb3 0 1n
 
-* Top plates, bootstrap nodes and 2vdd clocks start near their running levels, so that a few
-* clocks settle; from 0 V the 2vdd generators alone take up to 20 clocks.
+* Top plates, bootstrap nodes, 2vdd clocks and the held-off gates' vhh start near their running
+* levels, so that a few clocks settle; from 0 V the 2vdd generators alone take up to 20 clocks.
 .ic v(vdd)={vdd} v(ven)={vdd} v(a_n1)={1.5*vdd} v(b_n1)={1.5*vdd} v(a_n2)={vout} v(b_n2)={vout}
 + v(xcore.xa.ck1h)={vdd} v(xcore.xa.ck2h)={vdd} v(xcore.xb.ck1h)={vdd} v(xcore.xb.ck2h)={vdd}
-+ v(xcore.xa.xm1.a)={vdd} v(xcore.xa.xm2.a)={vdd} v(xcore.xa.xm3.a)={vdd}
-+ v(xcore.xb.xm1.a)={vdd} v(xcore.xb.xm2.a)={vdd} v(xcore.xb.xm3.a)={vdd}
++ v(xcore.xa.xm1.a)={vdd} v(xcore.xa.xm2.a)={vdd} v(xcore.xa.xm3.a)={vdd} v(xcore.xa.xm4.a)={vdd}
++ v(xcore.xb.xm1.a)={vdd} v(xcore.xb.xm2.a)={vdd} v(xcore.xb.xm3.a)={vdd} v(xcore.xb.xm4.a)={vdd}
++ v(xcore.xa.vhh)={1.9*vdd} v(xcore.xb.vhh)={1.9*vdd}
 + v(qdd)=0 v(qout)=0 v(qb2)=0 v(qb3)=0
-.tran 0.5n {nclk*tclk} uic
+* step held to 0.2 ns, as in the rail's runs: from 0.5 ns the run stopped with "timestep too
+* small" at ss_cold once the gear's gates were in the non-overlap block
+.tran 0.5n {nclk*tclk} 0 0.2n uic
 .control
 save v(qdd) v(qout) v(qb2) v(qb3) v(vdd) v(a_p1) v(a_p2) v(a_b1) v(a_b2) v(a_n1) v(a_n2) v(xcore.xa.xm1.a) v(xcore.xa.xm2.a) v(xcore.xa.xm3.a)
 run

@@ -37,98 +37,110 @@ which lifts the efficiency at 50 uA from about 40 % to over 50 % at typical.
 
 ## Results
 
-All figures below come from one whole run, `bash .ci/run` (which calls `make test`: the
+The figures below come from one whole run, `bash .ci/run` (which calls `make test`: the
 measurement and model tests, `signoff run signoff/pumpcore.toml`, then `signoff run
-signoff/dogpump.toml`) on a clean clone of commit ad2b90d with an empty HOME, 8 cores: 28 min
-42 s, 177.7 core-minutes. Both verdicts were **SIGNOFF PASS**, exit 0. Items still open stand in
-signoff/pending (the stretch row, which gates nothing, the run time, and the tub rings that lvs
-cannot compare). Later commits change only the documentation, the plots, the pending list and
-the wording of one row's reason in signoff/dogpump.toml.
+signoff/dogpump.toml`) on a clean clone of commit f282bb8 with an empty HOME, 8 cores. pumpcore
+gave **SIGNOFF PASS**. dogpump gave SIGNOFF FAIL on that commit, for the rows marked below. The
+final commit changes two benches against it: the boost2x bench instantiates the generator with
+its new vhh output (the r4 rows of the whole run gave no value), and the model's open-loop deck
+starts vhh and M4's bootstrap node at their running levels with a 0.2 ns step limit (it stopped
+at ss_cold). Both were run on the final commit at the corners named (`signoff sim
+signoff/dogpump.toml BENCH --corner C`). Every row that is not met stands in signoff/pending
+with its figure and attempts, so the final commit's verdict is SIGNOFF OPEN; no whole run was
+made of it.
 
 Every rail bench (reg, ripple, rail, plain, bootsw) runs the drawn pump core's extracted netlist
 (capacitance, from Magic), with the tub capacitance that no extraction brings added in the rail.
-The other blocks (non-overlap, drivers, divider, reference filter, comparator, output stage) are
-schematics with estimated wire loads. The controller runs as RTL through d_cosim in the rail, and
-at 50 uA the reg bench adds the regulation current of its kit cells at the same corner, so
-efficiency and supply current count them (doc/design.md, Controller's cells in the regulation
-bench). signoff's table labels every dogpump row "on the schematic" because some blocks of each
-run are schematics; pumpcore's own rows are labelled "layout".
+The other blocks (non-overlap, drivers, divider, reference filter, comparator, supply comparison,
+output stage) are schematics with estimated wire loads. The controller runs as RTL through
+d_cosim in the rail, and at 50 uA the reg bench adds the regulation current of its kit cells at
+the same corner, in the gear the rail ran in, so efficiency and supply current count them.
+signoff's table labels every dogpump row "on the schematic" because some blocks of each run are
+schematics; pumpcore's own rows are labelled "layout". At 50 uA, tt and ff_hot regulate in 2x
+and the slow corners (1.08 V) in 3x.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| vout_mean, 5 uA | 1.92 to 2.08 V | 2.0038 | 2.0023 | 2.0026 | 2.0058 | met (extracted core) |
-| vout_mean, 50 uA | 1.92 to 2.08 V | 1.9982 | 1.9953 | 1.9955 | 1.9960 | met (extracted core) |
+| vout_mean, 5 uA | 1.92 to 2.08 V | 2.0071 | 2.0057 | 2.0059 | 2.0142 | met |
+| vout_mean, 50 uA | 1.92 to 2.08 V | 1.9971 (2x) | 1.9975 (3x) | 1.9975 (3x) | 2.0011 (2x) | met |
 | cmp_offset | -12 to 12 mV | -8.88 / +7.72 (mean -/+ 3 sigma, 50 samples) | - | - | - | met |
-| ripple | at most 60 mV | 36.81 | 28.80 | 27.54 | 41.44 | met (extracted core) |
-| efficiency | at least 35 % | 40.52 | 44.49 | 43.52 | 36.02 | met (extracted core, controller's cells counted) |
-| efficiency_typ (stretch) | at least 45 % | 40.52 | - | - | - | missed, gates nothing (pending) |
-| startup | at most 10 us | - | 4.510 | - | - | met (extracted core) |
-| overstress | at most 3.3 V | 2.744 | 2.565 | 2.563 | 2.881 | met (extracted core) |
-| supply_current | at most 360 uA | 205.8 | - | - | - | met (extracted core, controller's cells counted) |
-| model_openloop | -5 to 5 % | -0.16 | -0.24 | +0.19 | +0.12 | met (model against transistors, extracted core) |
-| model_mean (5, 20, 50 uA; offset -12/+12 mV) | 1.92 to 2.08 V | 1.9752-2.0284 | 1.9727-2.0267 | 1.9729-2.0266 | 1.9729-2.0301 | met (model) |
-| r2_m1_gate_drive | at least 0.97 V | 1.146 | 1.043 | 1.040 | 1.251 | met (extracted core) |
-| r2_m2_gate_drive | at least 0.97 V | 1.074 | 1.016 | 1.009 | 1.211 | met (extracted core) |
-| r2_m3_gate_drive | at least 0.97 V | 1.090 | 0.984 | 0.977 | 1.197 | met (extracted core) |
-| r4_ck2_low, r4_ck2b_low | at least 95 % | 98.82 | 99.05 | 98.68 | 98.54 | met (schematic) |
-| r4_ck2_high, r4_ck2b_high | at least 190 % | 193.7 | 194.0 | 193.8 | 193.5 | met (schematic) |
-| dead_time | 1 to 2 ns | 1.361 | 1.884 | 1.790 | 1.155 | met (schematic) |
-| window_delay | at least 4 ns | 4.670 | 5.920 | 5.492 | 4.332 | met (schematic) |
-| pd_state | at most 50 mV | 0.0005 | 0.0006 | 0.0007 | 0.0051 | met (schematic) |
-| lv_overstress | at most 1.45 V | 1.286 | 1.172 | 1.161 | 1.426 | met (extracted core) |
-| well_forward_bias | at least -0.3 V | -0.056 | -0.080 | -0.069 | -0.041 | met (extracted core) |
-| bypass_gap | at most 100 mV | 4.98 | 19.54 | 14.62 | 2.92 | met (extracted core) |
-| divider_ratio | -0.4 to 0.4 % | -0.235 / +0.219 (mean -/+ 3 sigma, 50 samples) | - | - | - | met (schematic) |
-| plain_shots | at least 1 shot | 36 | 54 | 54 | 26 | met (extracted core, plain deck) |
-| ctrl_supply | at most 5 uA | 4.131 | - | - | - | met (kit cells, schematic) |
-| logic_failures | at most 0 cases | 0 (no corner bears on the RTL) | - | - | - | met |
-| cocotb_failures | at most 0 checks | 0 | 0 | 0 | 0 | met (RTL on the model's plant) |
-| reset_failures | at most 0 checks | 0 (no corner bears on the RTL) | - | - | - | met |
+| ripple | at most 60 mV | 37.04 (2x) | 24.69 (3x) | 37.44 (3x) | 51.04 (2x) | met; ff_hot over the 50 mV design target |
+| efficiency | at least 35 % | 48.59 (2x) | 47.15 (3x) | 46.51 (3x) | 45.72 (2x) | met (controller's cells counted) |
+| efficiency_typ (stretch) | at least 45 % | 48.59 | - | - | - | met |
+| startup | at most 10 us | - | 2.362 | - | - | met |
+| overstress | at most 3.3 V | 3.068 | 3.055 | 3.062 | 3.031 | met |
+| supply_current | at most 360 uA | 172.1 (2x) | - | - | - | met |
+| model_openloop | -5 to 5 % | -0.35 | -0.86 (final commit) | no value | -0.36 | pending (ss_hot) |
+| model_mean (5, 20, 50 uA; offset -12/+12 mV) | 1.92 to 2.08 V | 1.9767-2.0333 | 1.9730-2.0299 (final commit) | no value | 1.9802-2.0383 | pending (ss_hot) |
+| r2_m1_gate_drive to r2_m4_gate_drive | at least 0.97 V | 1.085-1.143 | 0.985-1.053 | 0.981-1.057 | 1.192-1.250 | met |
+| r21_hold_m4, r21_hold_m2 | -50 to 50 nA | 3.7, 5.0 | 0.5, 0.3 | 16.9, 27.3 | 61.6, 78.6 | pending (ff_hot) |
+| r4_ck2_low, r4_ck2b_low | at least 95 % | 98.82 | 99.05 | 98.68 | 98.54 | met (final commit) |
+| r4_ck2_high, r4_ck2b_high | at least 190 % | 193.6 | 193.9 | 193.6 | 193.3 | met (final commit) |
+| dead_time | 1 to 2 ns | 1.360 | 1.882 | 1.784 | 1.157 | met |
+| window_delay | at least 4 ns | 4.648 | 5.899 | 5.463 | 4.314 | met |
+| pd_state | at most 50 mV | 0.0005 | 0.0006 | 0.0007 | 0.0056 | met |
+| lv_overstress | at most 1.45 V | 1.486 | 1.532 | 1.489 | 1.458 | pending |
+| well_forward_bias | at least -0.3 V | -0.041 | -0.058 | -0.047 | -0.030 | met |
+| bypass_gap | at most 100 mV | 5.03 | 19.57 | 14.72 | 2.96 | met |
+| gear_band_low | at least 1.95 V | 1.9849 | 1.9891 | 1.9882 | 1.9863 | met |
+| gear_band_high | at most 2.05 V | 2.0316 | 2.0288 | 2.0366 | 2.0286 | met |
+| divider_ratio | -0.4 to 0.4 % | -0.235 / +0.219 (mean -/+ 3 sigma, 50 samples) | - | - | - | met |
+| supcmp_vth_up | 1.13 to 1.195 V | 1.1760 | 1.1777 | 1.1769 | 1.1744 | met |
+| supcmp_vth_dn | 1.135 to 1.165 V | 1.1448 | 1.1440 | 1.1440 | 1.1456 | met |
+| supcmp_hyst | at least 10 mV | 31.2 | 33.7 | 32.9 | 28.7 | met |
+| supcmp_supply | at most 1 uA | 0.452 | 0.338 | 0.434 | 0.773 | met |
+| supcmp_lv_overstress | at most 1.45 V | 1.245 | 1.241 | 1.243 | 1.349 | met |
+| supcmp_mismatch | 1.135 to 1.165 V | 1.1355 / 1.1543 (mean -/+ 3 sigma, 20 samples) | - | - | - | met |
+| plain_shots | at least 1 shot | 34 | 28 | 28 | 20 | met |
+| ctrl_supply | at most 5 uA | 4.701 (2x; kit cells) | - | - | - | met |
+| logic_failures, reset_failures | at most 0 | 0, 0 | - | - | - | met |
+| cocotb_failures | at most 0 checks | 0 | 0 (final commit) | no value | 2 | pending |
 | flow_drc | at most 0 violations | 0 (routed, ORFS ihp-sg13g2) | - | - | - | met |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 1.845, 0.262 (slow Liberty corner, 5 % derate) | - | - | - | met |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 2.523, 0.112 (fast Liberty corner, 5 % derate) | - | - | - | met |
-| shot_a_delay, shot_b_delay | at most 3 ns | 1.09, 1.03 (slow corner, routed) | - | - | - | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 1.568, 0.269 (slow Liberty corner, 5 % derate) | - | - | - | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 2.414, 0.113 (fast Liberty corner, 5 % derate) | - | - | - | met |
+| shot_a_delay, shot_b_delay, gear_delay | at most 3 ns | 1.01, 0.93, 1.43 (slow corner, routed) | - | - | - | met |
 
 pumpcore's own configuration (signoff/pumpcore.toml, kind analog) on the drawn core: drc
-clean (the kit's main and maximal KLayout decks), lvs match, area 32557 um^2 (288.5 x 112.9 um).
+clean (the kit's main and maximal decks), lvs match, area 68306 um^2 (424.5 x 160.9 um).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| core_current (open-loop output current at 2.0 V, both slices every clock) | at least 55 uA | 106.03 | 72.83 | 73.15 | 140.28 | met (layout) |
-| ring_check (tub rings and p-wells against the bulks of the extracted devices) | at most 0 | 0 | 0 | 0 | 0 | met (layout) |
+| core_current (open loop at 2.0 V, 3x, both slices every clock) | at least 55 uA | 231.2 | 161.1 | 160.7 | 300.0 | met (layout) |
+| core_current_2x (the same in 2x from 1.15 V) | at least 65 uA | 77.2 | 68.9 | 68.7 | 79.3 | met (layout) |
+| ring_check | at most 0 | 0 | 0 | 0 | 0 | met (layout) |
+
+The held-off rows fail at ff_hot because vhh, the higher of the generator's two clocks, is about
+1.94 vdd while the bench holds d at 2 vdd, so a held S6 sits in subthreshold at 85 C. The
+thin-oxide row fails on stack nodes of the gear gates in the non-overlap block. The model's
+capacitance block run gives a negative Cs1 at ss_hot, and the cocotb plant, the model's 3x rail
+with the gear held, overshoots past 2.08 V at ff_hot where the transistors peak at 2.049 V.
+signoff/pending has the figures, the attempts and the next steps.
 
 Planted faults, each a patch under tests/faults/ applied to a copy: wrong_ring (a tub ring on
 the wrong net) fails ring_check; short_dead_time (the non-overlap delay cut short) fails
-dead_time; shot_after_high (the controller fires after a high sample) fails logic_failures;
-weak_p2b_buffer (a p2b buffer drawn at a delay inverter's size, so M1 and M3 turn off after the
-plates move and conduct back) fails model_openloop. All four were caught in the run.
+dead_time; shot_after_high (the controller fires after a high sample) and no_up_shift (three lows
+in 2x no longer shift up) fail logic_failures; m2_not_held (M2's S3 keeps its 3x wiring, so 2x
+never holds M2 off) fails r21_hold_m2 (4988 nA at tt, checked on a copy); weak_p2b_buffer fails
+model_openloop.
 
 Other figures of the same run, from the run folders' logs:
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| reg shots in 200 clocks, 50 uA / 5 uA | 176 / 21 | 252 / 29 | 258 / 31 | 130 / 17 |
-| reg q_shot_pc (load charge a shot), 50 uA | 2.841 | 1.984 | 1.938 | 3.846 |
-| reg idd_cells_ua (controller's kit cells in regulation), 50 uA | 4.359 | 3.683 | 3.703 | 6.085 |
-| reg eff_rtl_pct (controller as RTL, cells not counted), 50 uA | 41.40 | 45.29 | 44.29 | 37.10 |
-| reg idd_skip_ua (clocks with no shot, cells counted), 50 uA | 15.55 | 13.02 | 13.56 | 21.66 |
-| reg idd_rail_ua, 5 uA (cells not counted) | 33.30 | 31.09 | 33.12 | 39.59 |
-| reg eff_rtl_pct, 5 uA (cells not counted) | 25.09 | 29.83 | 28.00 | 19.21 |
-| rail idd_pd_ua (power-down) | 0.297 | 0.111 | 0.499 | 0.798 |
-| rail t_settle_us | 2.808 | 4.510 | 4.460 | 2.106 |
-| model ripple_model_mv (ripple bench above) | 33.56 | 26.48 | 26.59 | 38.57 |
-| ctrlpower tcq_ns (clock to shot, kit cells) | 0.312 | - | - | - |
+| reg: share of the window in 2x, 50 uA / 5 uA | 100 / 73 (one down-shift) | 0 / 0 | 0 / 0 | 100 / 100 |
+| reg shots in 200 clocks, 50 uA / 5 uA | 188 / 19 | 123 / 14 | 126 / 15 | 100 / 14 |
+| reg q_shot_pc (load charge a shot), 50 uA | 2.660 | 4.065 | 3.968 | 5.000 |
+| reg idd_cells_ua (controller's kit cells, in the rail's gear), 50 uA | 4.927 | 3.946 | 4.032 | 7.189 |
+| reg eff_rtl_pct (controller as RTL, cells not counted), 50 uA | 50.02 | 48.12 | 47.47 | 47.79 |
+| reg idd_skip_ua (clocks with no shot), 50 uA | 23.84 | 16.25 | 17.35 | 35.63 |
+| reg cout_pf (vout's capacitance at the corner) | 282.9 | 274.0 | 272.8 | 292.2 |
+| reg idd_rail_ua, 5 uA (cells not counted) | 32.01 | 31.23 | 33.14 | 42.97 |
+| reg eff_rtl_pct, 5 uA (cells not counted) | 25.29 | 29.64 | 28.46 | 19.53 |
+| rail t_settle_us | 1.809 | 2.362 | 2.409 | 1.508 |
+| rail gear_changes | 4 | 4 | 4 | 4 |
+| rail idd_pd_ua (power-down) | 0.937 | 1.502 | 4.269 | 1.528 |
 
-Efficiency and supply current are read from the supply charge and energy that the simulator
-itself integrates (two 1 nF integrators in the reg deck). At tt the skip pattern repeats about
-every 60 clocks, and the 200-clock window holds three and a third of them, so where the window
-starts moves the tt figures by about a point: the same circuit read 42.4 % with the window 40
-clocks after the pre-charge opens (commit d7c251e's run, before the controller's cells were
-counted) and 41.4 % with it 20 clocks after. Design targets still open beside the rows:
-efficiency 36.0 % at ff_hot against the 40 % design target, and the comparator's current (about
-5.8 uA at tt) against its 5 uA budget.
-
-![rail at tt: start-up, load steps, power-down](doc/rail_typ.png)
+![rail at tt](doc/rail_typ.png)
 
 The plot is benches/plot_rail.py on the rail bench at tt of the same run (`make typ` redraws it).
 

@@ -4,19 +4,21 @@ dogpump is a regulated 2.0 V rail for IHP SG13G2. It delivers 5 to 50 uA into 10
 1.08-1.32 V core supply, from -20 to 85 C, for the margin-read and program-verify wordlines of a
 one-time-programmable fuse array. Two equal slices of a two-stage charge pump with
 bootstrapped-gate transfer switches (San, Kobayashi et al., circuit 2) drive the output. A
-StrongARM comparator compares half the output with the 1.0 V reference at every rising clock
-edge, and a pulse-skipping controller fires slice a on each low sample and slice b with it while
-its strength state is set.
+StrongARM comparator compares half the output with the 1.0 V reference once a clock, and a
+pulse-skipping controller fires the slices on low samples. Below about 1.15 V the pump works as a
+tripler (3x); above it each slice works as a doubler (2x), which an internal supply comparison
+allows.
 
 ## Block diagram
 
 ```
- clk (20 MHz) ──┬──────────────────────────────────────────┐
-                v                                          v
- pd ──> ctrl ──shot_a, shot_b──> nonoverlap ──p1, p2──> capdrv x4 ──> flying-cap bottoms
-          ^   ├─ ready              │                                    │
-          │   └─ byp                └──p1b, p2b, ven──> pumpcore (2 slices) ──> vout
-          └── cmp <── strongarm <── fb <── divider <── vout      outstage: 150 pF reservoir,
+ clk (20 MHz) ──┬──────────────────────────────────────────────┐
+                v                                              v
+ pd ──> ctrl ──shot_a, shot_b, gear──> nonoverlap ──p1, p2, q2──> capdrv x4 ──> flying-cap bottoms
+          ^   ├─ ready                    │                                      │
+          │   └─ byp                      └──p1b, p2b, s2, s4, ven──> pumpcore (2 slices) ──> vout
+          ├── sup <── supcmp <── vdd, vref
+          └── cmp <── strongarm <── fb <── divider <── vout      outstage: 182 pF reservoir,
                         ^ vref_f <── refrc <── vref (1.0 V)      start-up bypass
 ```
 
@@ -44,7 +46,9 @@ its strength state is set.
 | vref | 1.0 V | 1.0 V |
 
 The rail was verified with the supply fed through 1 ohm of grid with 200 pF of decoupling at its
-pins, and the clock through 200 ohm with 0.2 ns edges.
+pins, and the clock through 200 ohm with 0.2 ns edges. vref must be settled 8 us before pd falls:
+the supply comparison filters it with 1.6 us, and an unsettled filter allows 2x at 1.08 V for a
+few microseconds after enable.
 
 ## Electrical characteristics
 
@@ -94,6 +98,9 @@ The model's parameters at each corner (`make model` prints the same table):
 
 ### Ripple, model and transistors
 
+The model knows only the 3x gear so far. The comparison below is the 3x rail of commit ad2b90d,
+before the gear, and is kept as the model's reference until the model learns 2x.
+
 The model's ripple (ripple_model_mv of the model bench) runs the regulation loop clock by clock
 with the ripple bench's stimulus: 50 uA, the 50 mV, 1 MHz square wave on vdd in the phase that
 the bench gives it against the clock, and 200 clocks after 40. Besides the stage equations it
@@ -135,11 +142,15 @@ settle (the ripple bench at ff_hot with its waveforms saved, commit 1d29979).
 
 When pd falls, the controller holds every shot for 16 clocks while an NMOS bypass with a
 bootstrapped gate brings vout to within a few mV of vdd (bypass_gap above), so no switch sees
-more than its rating with the output near 0 V. Both slices then fire until the first high
-sample, and ready rises eight clocks after it. ready stays high until pd.
+more than its rating with the output near 0 V. The bypass is enabled only once vout has been seen
+below vdd, so a short pd pulse in regulation does not discharge vout into the supply. The rail
+starts in 3x, both slices fire until the first high sample, and ready rises eight clocks after
+it. If the supply comparison allows 2x, the gear changes to 2x with ready. ready stays high until
+pd.
 
-When pd rises, every phase goes low and every bootstrap is released, the clock of the
-comparator and of the controller stops, and the divider's discharge switch empties the output.
+When pd rises, every phase goes low and every bootstrap is released, the gear returns to 3x, the
+clock of the comparator and of the controller stops, and the divider's discharge switch empties
+the output.
 The rail then draws leakage only (idd_pd_ua above). pd may be asserted or released at any point
 of the clock; the reset test checks the controller for unknown outputs through pd pulses of every
 length and phase.
@@ -181,10 +192,11 @@ with an ideal supply and clock and no breakpoints.
 
 ## Layout
 
-The pump core (both slices, their bootstrap switches and the 2vdd generators) is drawn in Magic
-from the kit's device generators (layout/pumpcore.tcl): 288.5 x 112.9 um, 32557 um^2. Each flying
-cap is an array of 1 pF cap_cmim units; every switch sits in an isolated p-well inside its own
-nBuLay tub and NWell ring. The other blocks are schematics at this release.
+The pump core (both slices, their bootstrap switches, the 2vdd generators and the level shifters
+of the held-off switches) is drawn in Magic from the kit's device generators
+(layout/pumpcore.tcl): 424.5 x 160.9 um, 68,306 um^2. Each flying cap is an array of four 2 pF
+cap_cmim units; every switch sits in an isolated p-well inside its own nBuLay tub and NWell ring.
+The other blocks are schematics at this release.
 
 ![pump core layout](pumpcore_layout.png)
 

@@ -180,19 +180,24 @@ from the edge after ready rises. The gate's latch is open while ckc is low, and 
 asynchronously and holds ckc low, so the enable passes the latch before the clock returns, also
 for a pd pulse inside the clock-high half. Three lows or two highs in a row are read from the last
 samples rather than counted. The five flops used in regulation (shot_a, shot_b, strong and two
-sample flags) are clocked every cycle.
+sample flags) are clocked every cycle. The gear flop and the six-bit hold counter have a clock
+gate of their own (Gear, Rules of the controller), so they are clocked only at a gear change
+and during the 64 clocks after an up-shift. The kit cells draw 4.46 uA in 3x and 4.70 uA in 2x at
+tt (ctrlpower bench, ctrl_supply row at 2x).
 
 | signal | direction | function |
 |---|---|---|
 | clk | in | ckc; every flop samples on its falling edge |
 | pd | in | asynchronous assert, release synchronised |
 | cmp | in | comparator latch, 1 = fb below vref |
+| sup | in | supply comparison, 1 = 2x allowed |
 | shot_a, shot_b | out | the slices deliver in this clock's low half |
 | ready | out | in regulation, until pd |
 | byp | out | start-up bypass during the 16-clock hold |
+| gear | out | 1 = 2x; registered with the shots, cleared by pd |
 
-Synthesis (`make ctrl-cells`, Yosys with the kit's typical Liberty) gives 56 cells, 19 of them
-sg13g2_dfrbpq_1. The ctrlpower bench runs that netlist in the kit's transistor models.
+Synthesis (`make ctrl-cells`, Yosys with the kit's typical Liberty) gives 86 cells, 26 of them
+sg13g2_dfrbpq_1 and two sg13g2_lgcp_1. The ctrlpower bench runs that netlist in the kit's transistor models.
 
 The controller also goes through the kit's stock OpenROAD flow (flow/run.sh, the flow bench):
 synthesis, placement, clock tree and routing on a 129 um die at 15 % utilisation, the width that
@@ -219,16 +224,29 @@ a high sample.
 | divider | 2 Mohm of rhigh (eight 250 kohm unit segments, w = 2 um), C_top 2.3 pF and C_bottom 2.0 pF of MIM, pd discharge switch | the compensated ratio holds fb at half of vout at every frequency; C_top carries 0.3 pF more than C_bottom for the rhigh bodies and the comparator's input on fb |
 | refrc | two of the divider's unit segments (0.5 Mohm) and its two MIM sizes on vref_f | gives vref_f the source impedance of fb, so the comparator's kickback moves both inputs alike |
 | strongarm | StrongARM latch, output buffers, NAND SR latch, sg13_lv only | input pair 12 um^2 a device, latch NMOS 1 um^2; weak tail so that the pair works near weak inversion |
+| supcmp | rhigh string of 893 kohm units (13.4 Mohm) with two taps, continuous-time comparator (nmos pair 2/4 um, pmos mirror, gain stage, about 0.1-0.3 uA), static flop on ckc's rising edge, pd cut at the top of the string | sup rises at 15.2/13 of vref (1.169 V) and falls at 15.2/13.22 of vref (1.150 V); the flop holds sup steady across the edge where the controller samples it |
 
 The divider's unit segment is the same in both halves and in refrc, so process and temperature
 move every resistance together. Its ratio under mismatch is a row of its own (divider_ratio).
+
+The supply comparison sets its thresholds by the string's ratio alone, so they follow vref and
+not the corner: the bench reads 1.174-1.178 V rising and 1.144-1.146 V falling on a ramp of
+0.83 mV a clock at the four corners, 3 mV outside the static values because the comparator lags
+the ramp. Its input offset adds 2.5 mV of sigma at vdd (50 fixed-seed samples at tt, run
+outside CI; the CI row takes 20). The lower threshold must stay above about 1.14 V, where two 2x
+slices still carry 65 uA at the slow process, and under 1.175 V less its 3-sigma spread, the low
+half of the ripple bench's supply square wave at tt. In power-down the string is cut at its top,
+so it rests at vss and the tap comes up from below on release: cut at the bottom it drifted to
+vdd and sup read 1 for 3 us after a long power-down. Its reference filter (1.55 Mohm, 1.06 pF)
+must be settled before enable, as the comparator's is.
 
 ## Output stage
 
 | part | device | reason |
 |---|---|---|
-| reservoir | 48 hv NMOS gates of 50 um x 10 um (105 pF) under five 75 um MIM squares (42 pF) | ripple with one decision a clock |
+| reservoir | 64 hv NMOS gates of 50 um x 10 um (140 pF) under five 75 um MIM squares (42 pF) | ripple with one decision a clock; a 2x decision of both slices is about 10 pC at ff_hot |
 | bypass | hv NMOS, 250 um / 0.6 um, gate boosted to about 1.85 vdd by a 6 pF MIM on en | brings vout to vdd in the 16-clock hold; with its gate at 0 it blocks both ways |
+| bypass enable | differential sense of vout against vdd (hv NMOS pair, lv PMOS mirror), tail on en, and a latch | the bypass turns on only once vout has been seen 36-86 mV below vdd, so a warm restart with vout above vdd does not discharge vout into the supply |
 | gate refresh and switch | hv PMOS pair, n-well on the boosted node | the refresh device is off while the gate is boosted |
 
 An earlier PMOS bypass with a switched n-well stalled the start-up (Design failures met on the way, "Start-up stalled at vout = vdd").
