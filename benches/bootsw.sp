@@ -1,7 +1,7 @@
 dogpump bootsw: gate drive and settling of the transfer switches, and the held-off state
 * Slice a fires every clock (shot_a held high, slice b idle) into vout held at 2.0 V by a
-* source, from all nodes at 0 V: 40 clocks in 3x, then 40 in 2x. The last clock of each is
-* measured. The controller is not needed: the phases come from nonoverlap, the cap bottoms from
+* source: 16 clocks in 3x, then 16 in 2x, with the top plates, bootstrap nodes, 2vdd clocks and
+* vhh started near their running levels. The last clock of each is measured. The controller is not needed: the phases come from nonoverlap, the cap bottoms from
 * capdrv, as in the rail.
 * Figures at the end of each switch's on phase (M1, M3: p2 falling; M2, M4: p1 falling), finding R2:
 *   mK_ae_v  gate (bootstrap node A) minus output terminal E: the switch's final gate drive
@@ -24,8 +24,8 @@ Rclk clkd clk 200
 Vpd pd 0 0
 Vsa sa 0 {vdd}
 Vsb sb 0 0
-* gear: 2x from the falling edge at 40 clocks, set 3.5 ns after it as the controller would
-Vgear gear 0 pwl(0 0 {40*tclk + 3.4n} 0 {40*tclk + 3.6n} {vdd})
+* gear: 2x from the falling edge at 16 clocks, set 3.5 ns after it as the controller would
+Vgear gear 0 pwl(0 0 {16*tclk + 3.4n} 0 {16*tclk + 3.6n} {vdd})
 Xno vdd 0 clk pd sa sb ven ckc a_p1 a_p1b a_p2 a_p2b b_p1 b_p1b b_p2 b_p2b
 + gear a_q2 a_s2 a_s2b a_s4 a_s4b b_q2 b_s2 b_s2b b_s4 b_s4b nonoverlap
 Xda1 vdd 0 a_p2b a_b1 capdrv wn=3u
@@ -53,22 +53,30 @@ Vd2 d2 0 {2*vdd}
 Xhold4 d4 d4 ven 0 a_s4 ck1c h4c bootsw wm=30u lm=0.6u nm=6 cbw=25.8u
 Xhold2 d2 d2 ven 0 a_s2 ck1c h2c bootsw wm=30u lm=0.6u nm=6 cbw=25.8u
 
-.tran 0.5n {80*tclk} uic
-.meas tran m1_ae_v find v(m1ae) when v(a_p2)={vdd/2} fall=1 td={39*tclk}
-.meas tran m1_de_v find v(m1de) when v(a_p2)={vdd/2} fall=1 td={39*tclk}
-.meas tran m3_ae_v find v(m3ae) when v(a_p2)={vdd/2} fall=1 td={39*tclk}
-.meas tran m3_de_v find v(m3de) when v(a_p2)={vdd/2} fall=1 td={39*tclk}
-.meas tran m2_ae_v find v(m2ae) when v(a_p1)={vdd/2} fall=1 td={39*tclk}
-.meas tran m2_de_v find v(m2de) when v(a_p1)={vdd/2} fall=1 td={39*tclk}
+* From all nodes at 0 V the bench took 40 clocks of each gear. Started near the running levels,
+* 16 and 16 gave every gate drive within 0.1 mV of those 80 clocks at tt, the currents into vout
+* within 0.1 % and the held-off currents within 0.3 nA, in about half the time.
+.ic v(a_n1)={1.5*vdd} v(b_n1)={1.5*vdd} v(a_n2)=2.0 v(b_n2)=2.0
++ v(xcore.xa.ck1h)={vdd} v(xcore.xa.ck2h)={vdd} v(xcore.xb.ck1h)={vdd} v(xcore.xb.ck2h)={vdd}
++ v(xcore.xa.xm1.a)={vdd} v(xcore.xa.xm2.a)={vdd} v(xcore.xa.xm3.a)={vdd} v(xcore.xa.xm4.a)={vdd}
++ v(xcore.xb.xm1.a)={vdd} v(xcore.xb.xm2.a)={vdd} v(xcore.xb.xm3.a)={vdd} v(xcore.xb.xm4.a)={vdd}
++ v(xcore.xa.vhh)={1.9*vdd} v(xcore.xb.vhh)={1.9*vdd}
+.tran 0.5n {32*tclk} uic
+.meas tran m1_ae_v find v(m1ae) when v(a_p2)={vdd/2} fall=1 td={15*tclk}
+.meas tran m1_de_v find v(m1de) when v(a_p2)={vdd/2} fall=1 td={15*tclk}
+.meas tran m3_ae_v find v(m3ae) when v(a_p2)={vdd/2} fall=1 td={15*tclk}
+.meas tran m3_de_v find v(m3de) when v(a_p2)={vdd/2} fall=1 td={15*tclk}
+.meas tran m2_ae_v find v(m2ae) when v(a_p1)={vdd/2} fall=1 td={15*tclk}
+.meas tran m2_de_v find v(m2de) when v(a_p1)={vdd/2} fall=1 td={15*tclk}
 .meas tran m4_ae_v find v(m4ae) when v(a_p1)={vdd/2} fall=last
 .meas tran m4_de_v find v(m4de) when v(a_p1)={vdd/2} fall=last
 .meas tran m4_ckc_v find v(m4de) when v(ckc)={vdd/2} rise=last
-.meas tran iout avg i(Vout) from={30*tclk} to={40*tclk}
-.meas tran iout2x avg i(Vout) from={70*tclk} to={80*tclk}
+.meas tran iout avg i(Vout) from={6*tclk} to={16*tclk}
+.meas tran iout2x avg i(Vout) from={22*tclk} to={32*tclk}
 .control
 run
-meas tran i4 avg i(Vd4) from=1.5u to=2u
-meas tran i2 avg i(Vd2) from=3.5u to=4u
+meas tran i4 avg i(Vd4) from=0.3u to=0.8u
+meas tran i2 avg i(Vd2) from=1.1u to=1.6u
 let hold4_na = -1e9*i4
 let hold2_na = -1e9*i2
 echo "hold4_na = $&hold4_na"

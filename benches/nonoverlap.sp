@@ -66,7 +66,9 @@ csb4 b_s4 0 25f
 cven ven 0 2p
 cckc ckc 0 20f
 
-.tran 0.01n 300n
+* Steps of up to 50 ps: the edges set their own steps, and the dead time read 3.5 ps off the
+* run with 10 ps steps at tt, for a sixth of its time.
+.tran 0.05n 300n
 .control
 run
 let vh = vecmax(v(vdd))/2

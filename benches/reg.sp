@@ -32,6 +32,6 @@ echo "t1_s = $&t1"
 echo "tend_s = $&tend"
 echo "q_rail_pc = $&q_rail_pc"
 echo "e_rail_pj = $&e_rail_pj"
-write reg.raw v(vout) v(qdd) v(xdut.a_p2) v(xdut.b_p2) v(xdut.gear)
+write reg.raw v(vout) v(qdd) v(edd) v(xdut.a_p2) v(xdut.b_p2) v(xdut.gear)
 .endc
 .end

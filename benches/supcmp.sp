@@ -44,10 +44,10 @@ Cq qdd 0 1n
 * start with sup low
 .ic v(xdut.q)=0 v(xdut.qx)=1.10 v(xdut.s)=1.10 v(qdd)=0
 
-* The step is held to 0.2 ns, as in the rail's runs. A longer step across a latch's
-* regeneration can leave Newton far outside the rails, and ngspice then stops with
-* "timestep too small".
-.tran 0.5n {291*tclk} 0 0.2n
+* Steps of up to 0.5 ns: at ff_hot the thresholds and hysteresis read as with 0.2 ns, for 60 %
+* of the time. With 1 ns the flop's output moved 41 ns after its deciding edge there and the upper
+* threshold read one ramp step low.
+.tran 0.5n {291*tclk} 0 0.5n
 
 .control
 * terminals of every mos device (d g s b), in the netlist's order

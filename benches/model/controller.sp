@@ -45,7 +45,9 @@ Bqclk 0 qclk I=max(-i(Vclk), 0)
 Cqclk qclk 0 10p
 .ic v(qdd)=0 v(qclk)=0
 
-.tran 0.5n {tend}
+* steps of up to 1 ns: two thirds of the time points of the 0.5 ns default, and the cells'
+* current 5 nA off it at tt
+.tran 0.5n {tend} 0 1n
 .control
 save v(qdd) v(qclk) v(ready) v(byp) v(gear) v(clk)
 run
