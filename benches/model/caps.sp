@@ -33,6 +33,12 @@ Vbs2b bs2b 0 {vdd}
 Xcore vdd 0 ven vout p1b p2b b1 b2 bp1b bp2b bb1 bb2 n1 n2 bn1 bn2
 + s2 s2b s4 s4b bs2 bs2b s4 s4b pumpcore
 
+* vhh, the level shifters' supply for the held-off S6 gates, at its running level (as the open-loop
+* deck starts it): unpumped in an operating point it sits near vdd, and at ss_hot a held-off S6 of
+* M4 was then half on against S3, which gave a negative Cs1 at the 'after' bias
+Vvhha xcore.xa.vhh 0 {1.9*vdd}
+Vvhhb xcore.xb.vhh 0 {1.9*vdd}
+
 * tub junctions that no extraction brings (n1 holds the tubs of M2 and M4)
 Ctuban1 n1 0 63.4f
 Ctuban2 n2 0 31.7f

@@ -46,7 +46,7 @@ Cqclk qclk 0 10p
 .ic v(qdd)=0 v(qclk)=0
 
 * steps of up to 1 ns: two thirds of the time points of the 0.5 ns default, and the cells'
-* current 5 nA off it at tt
+* current within 25 nA of it at tt and at ff_hot in 2x
 .tran 0.5n {tend} 0 1n
 .control
 save v(qdd) v(qclk) v(ready) v(byp) v(gear) v(clk)
