@@ -54,14 +54,19 @@ Xhold4 d4 d4 ven 0 a_s4 ck1c h4c bootsw wm=30u lm=0.6u nm=6 cbw=25.8u
 Xhold2 d2 d2 ven 0 a_s2 ck1c h2c bootsw wm=30u lm=0.6u nm=6 cbw=25.8u
 
 * From all nodes at 0 V the bench took 40 clocks of each gear. Started near the running levels,
-* 16 and 16 gave every gate drive within 0.1 mV of those 80 clocks at tt, the currents into vout
-* within 0.1 % and the held-off currents within 0.3 nA, in about half the time.
+* 16 and 16 gave every gate drive within 0.3 mV of those 80 clocks, the currents into vout within
+* 0.1 % (1.3 % low at ss_cold) and the held-off currents within 1.2 nA at tt and ff_hot, for
+* about half the time. At the slow corners the held-off copies are still settling: hold4 read
+* 21.4 against 16.9 nA at ss_hot and -7.2 against 0.5 nA at ss_cold.
 .ic v(a_n1)={1.5*vdd} v(b_n1)={1.5*vdd} v(a_n2)=2.0 v(b_n2)=2.0
 + v(xcore.xa.ck1h)={vdd} v(xcore.xa.ck2h)={vdd} v(xcore.xb.ck1h)={vdd} v(xcore.xb.ck2h)={vdd}
 + v(xcore.xa.xm1.a)={vdd} v(xcore.xa.xm2.a)={vdd} v(xcore.xa.xm3.a)={vdd} v(xcore.xa.xm4.a)={vdd}
 + v(xcore.xb.xm1.a)={vdd} v(xcore.xb.xm2.a)={vdd} v(xcore.xb.xm3.a)={vdd} v(xcore.xb.xm4.a)={vdd}
 + v(xcore.xa.vhh)={1.9*vdd} v(xcore.xb.vhh)={1.9*vdd}
-.tran 0.5n {32*tclk} uic
++ v(xhold4.a)={vdd} v(xhold4.b)=0 v(xhold2.a)={vdd} v(xhold2.b)=0
+* Steps are held to 0.2 ns: started this way, the run at ss_hot stopped with "timestep too
+* small" on the non-overlap block's pdb two clocks in.
+.tran 0.5n {32*tclk} 0 0.2n uic
 .meas tran m1_ae_v find v(m1ae) when v(a_p2)={vdd/2} fall=1 td={15*tclk}
 .meas tran m1_de_v find v(m1de) when v(a_p2)={vdd/2} fall=1 td={15*tclk}
 .meas tran m3_ae_v find v(m3ae) when v(a_p2)={vdd/2} fall=1 td={15*tclk}
