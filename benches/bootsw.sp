@@ -50,8 +50,8 @@ Bh4 h4c 0 V=v(xcore.xa.h4)
 Bh2 h2c 0 V=v(xcore.xa.h2)
 Vd4 d4 0 {2*vdd}
 Vd2 d2 0 {2*vdd}
-Xhold4 d4 d4 ven 0 a_s4 ck1c h4c bootsw wm=30u lm=0.6u nm=6 cbw=25.8u
-Xhold2 d2 d2 ven 0 a_s2 ck1c h2c bootsw wm=30u lm=0.6u nm=6 cbw=25.8u
+Xhold4 d4 d4 ven 0 a_s4 ck1c h4c bootsw wm=30u lm=0.6u nm=6 cbw=25.8u ws6=4u ls6=0.75u
+Xhold2 d2 d2 ven 0 a_s2 ck1c h2c bootsw wm=30u lm=0.6u nm=6 cbw=25.8u ws6=3u ls6=0.8u
 
 * From all nodes at 0 V the bench took 40 clocks of each gear. Started near the running levels,
 * 16 and 16 gave every gate drive within 0.3 mV of those 80 clocks, the currents into vout within

@@ -209,14 +209,14 @@ set track_offsets {vss -1.5 ven -2.2 p1b -2.9 p2b -3.6 ck1h -4.6 ck2h -5.6 vdd -
 set tm2_offsets {vdd -3.4 vout 0.8 n2 5.0 n1 9.2}
 
 # one bootstrapped switch: S3, S6 in the tub ring of M, then S1 in its own tub
-proc bootsw {prefix gx ty0 nf l dnet enet hgnet phbnet ck2net capx cbw} {
+proc bootsw {prefix gx ty0 nf l dnet enet hgnet phbnet ck2net capx cbw {s6w 4} {s6l 0.5}} {
     upvar track track tm2 tm2 ends ends
 
     # S3 first, beside S6, to keep B short
     placeat ${prefix}s3 sg13_hv_nmos {w 6 l 0.45 nf 1 guard 1 viagate 0 gtc 0 full_metal 0} $gx [expr {$ty0 + 1.64}]
     set gx [expr {[right ${prefix}s3] + 2.2}]
     set capx [expr {$gx + $capx}]
-    set tx0 [expr {$gx + 2.5}]
+    set tx0 [expr {$gx + 2.0 + $s6l}]
     set pitch [expr {$l > 0.5 ? 0.98 : 0.83}]
 
     # transfer switch and its tub
@@ -236,7 +236,7 @@ proc bootsw {prefix gx ty0 nf l dnet enet hgnet phbnet ck2net capx cbw} {
     # drawn nBuLay joined to the tub's, to avoid a notch (NBL.b).
     rect nwell $gx [expr {$ty0 - 0.855}] [expr {$tx0 - 0.7}] [expr {$ty1 + 0.855}]
     rect dnwell [expr {$gx + 0.5}] $ty0 [expr {$tx0 + 1.0}] $ty1
-    placeat ${prefix}s6 sg13_hv_pmos {w 4 l 0.5 nf 1 guard 0 viagate 0 botc 0} $gx [expr {$yd - 2.62}]
+    placeat ${prefix}s6 sg13_hv_pmos [list w $s6w l $s6l nf 1 guard 0 viagate 0 botc 0] $gx [expr {$yd - 2.62}]
 
     # drain and source straps
     for {set k 0} {$k <= $nf} {incr k 2} { tap2 [expr {$x0 + $k * $pitch}] $yd }
@@ -481,11 +481,11 @@ foreach {slice ty0} {a 11.95 b 90.55} {
     set ya [lindex $r 0]
     set capy [lindex $r 1]
     set g2 [expr {[lindex $ends end] + 2.2}]
-    bootsw ${slice}2 $g2 $ty0 6 0.6 n1 n2 h2 s2 ck1h -1.0 25.8
+    bootsw ${slice}2 $g2 $ty0 6 0.6 n1 n2 h2 s2 ck1h -1.0 25.8 3 0.8
     set g3 [expr {[lindex $ends end] + 2.2}]
     bootsw ${slice}3 $g3 $ty0 6 0.6 n2 vout ck2h p2b ck2h -1.0 25.8
     set g4 [expr {[lindex $ends end] + 2.2}]
-    bootsw ${slice}4 $g4 $ty0 6 0.6 n1 vout h4 s4 ck1h -1.0 25.8
+    bootsw ${slice}4 $g4 $ty0 6 0.6 n1 vout h4 s4 ck1h -1.0 25.8 4 0.75
     set gb [expr {[lindex $ends end] + 2.2}]
     set x [boost ${slice}x $gb $ty0 p1b p2b ck1h ck2h vhh [expr {$ty0 + 12.5}]]
 

@@ -1,5 +1,5 @@
 * bootsw: bootstrapped-gate transfer switch (San, Kobayashi et al., circuit 2)
-.subckt bootsw d e ven vss phb ck2 hg wm=30u lm=0.6u nm=6 cbw=26u
+.subckt bootsw d e ven vss phb ck2 hg wm=30u lm=0.6u nm=6 cbw=26u ws6=4u ls6=0.5u
 * isolated p-well and tub on d, so gate to bulk is the boost alone and there is no body effect.
 * W sets R_on (delivery window >= 4 R_on C at ss_cold), L = 0.6 um where gate to e passes 2.5 V
 XM   d a e d sg13_hv_nmos w={wm} l={lm} ng={nm}
@@ -15,5 +15,5 @@ XS1  a ck2 ven ven sg13_hv_nmos w=1u l=0.6u
 * (core bench, tt), at 6 um 0.70 pC, and the extracted core lost 3 % to wiring instead of 9 %.
 XS3  b phb vss vss sg13_hv_nmos w=6u l=0.45u
 * off in refresh (gate at 2vdd, or at vdd above d), so no crowbar from d through S3; n-well on d
-XS6  b hg d d sg13_hv_pmos w=4u l=0.5u
+XS6  b hg d d sg13_hv_pmos w={ws6} l={ls6}
 .ends bootsw

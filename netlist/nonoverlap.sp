@@ -24,10 +24,10 @@ xnc n1 c n2 vss sg13_lv_nmos w={wn} l=0.13u
 xna n2 a vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends nov_nand3
 
-.subckt nov_nor2 a b y vdd vss wn=0.5u wp=2u
+.subckt nov_nor2 a b y vdd vss wna=0.5u wn=0.5u wp=2u
 xpa n1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xpb y b n1 vdd sg13_lv_pmos w={wp} l=0.13u
-xna y a vss vss sg13_lv_nmos w={wn} l=0.13u
+xna y a vss vss sg13_lv_nmos w={wna} l=0.13u
 xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends nov_nor2
 
@@ -40,9 +40,28 @@ xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
 xnc y c vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends nov_nor3
 
+* y = NOT (a AND b), with ab = NOT a
+* The pull-down passes ab while b is high instead of stacking a over b, so no node floats when
+* b falls after a has fallen.
+.subckt nov_nand2_pass a ab b y vdd vss wn=1u wp=1u
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xn y b ab vss sg13_lv_nmos w={wn} l=0.13u
+.ends nov_nand2_pass
+
+* y = NOT (a OR b), with bb = NOT b
+* The pull-up passes bb while a is low, so no node floats when a rises after b has risen.
+.subckt nov_nor2_pass a b bb y vdd vss wn=0.5u wp=1u
+xp y a bb vdd sg13_lv_pmos w={wp} l=0.13u
+xna y a vss vss sg13_lv_nmos w={wn} l=0.13u
+xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends nov_nor2_pass
+
 * A stack node whose lower device turns off while the devices above it are off is kicked below
 * vss by that gate's edge. The inputs are ordered, and the window gate sized, so that this
-* happens only on a narrow lower device under a wide upper one.
+* happens only on a narrow lower device under a wide upper one. Most gear gates switch at a gear
+* change with their other input already off, and a kick of 0.13 V is all the 1.32 V supply
+* allows, so those gates take the other input's complement through a single pass device.
 
 .subckt nov_slice vdd vss clkw shot pdb gear p1 p1b p2 p2b q2 s2 s2b s4 s4b
 * window gate: w = clkw AND shot
@@ -84,33 +103,39 @@ xd23 r2 f2 vdd vss nov_inv wn=0.75u wp=1.5u
 * the first shot was a whole 3x shot. Both clear at once with the gear, which lowers C2's bottom
 * in the idle phase before M2 closes.
 xgi gear gb vdd vss nov_inv
-xpk1 park p2 y vdd vss nov_nor2
-xpk2 gb y park vdd vss nov_nor2
+xpk1 park p2 p2b y vdd vss nov_nor2_pass
+* narrow gb device: a 0.1 ns clear of park pulled y 0.2 V below vss at ss and -20 C
+xpk2 gb y park vdd vss nov_nor2 wna=0.25u
 xpk3 park parkb vdd vss nov_inv
 
 * M4's park: park4 = gear AND (park4 OR (p2 AND parked))
 * M4 opens only from the slice's second shot in 2x. In the idle after the first one n1 is at 2vdd,
 * and M4 delivering it there, on top of the first shot's charge, put 74 mV over the band at 1.32 V.
 * parked is park held through each shot: a latch transparent in the idle, and while gear is low.
-* narrow lower devices: parked, park and gear switch under an upper device that is off, and
-* at 1 um the stack node was kicked to 1.55 V across the upper device at ss_cold
+* narrow lower devices: gear, ke and parkedb switch under an upper device that is off, and at
+* 1 um the stack node was kicked to 1.55 V across the upper device at ss_cold
 xpd0 p1b gear ke vdd vss nov_nand2 wnb=0.3u
-xpd1 park ke ks vdd vss nov_nand2 wnb=0.3u
+xpd1 park parkb ke ks vdd vss nov_nand2_pass
+* kr stays a stacked gate. Passed from park it fell with park, parkedb then rose together with
+* ks, and that edge of ks lifted parked 0.15 V over vdd at ss_cold.
 xpd2 parkb ke kr vdd vss nov_nand2 wnb=0.3u
 xpd3 ks parkedb parked vdd vss nov_nand2 wnb=0.3u
-xpd4 kr parked parkedb vdd vss nov_nand2 wnb=0.3u
-xpe1 p2 parked tn vdd vss nov_nand2 wnb=0.3u
+* kr falls before parked at every clear, so it sits at the bottom of the stack. The parked device
+* is narrow because parkedb's edge, coupled through it, lifted parked 0.17 V over vdd at ff.
+xpd4 parked kr parkedb vdd vss nov_nand2 wna=0.15u wnb=1u
+xpe1 p2 p2b parked tn vdd vss nov_nand2_pass
 xpe2 tn t4 vdd vss nov_inv
-xpe3 park4 t4 y4 vdd vss nov_nor2
-xpe4 gb y4 park4 vdd vss nov_nor2
+xpe3 park4 t4 tn y4 vdd vss nov_nor2_pass
+* narrow gb device, as in xpk2
+xpe4 gb y4 park4 vdd vss nov_nor2 wna=0.25u
 
 * C2's bottom: q2 = p2 OR gear, into its capdrv (3 um of gate)
 xq1 gear p2 yq vdd vss nov_nor2
 xq2 yq q2 vdd vss nov_inv wn=1u wp=2u
 
 * S3 of M2 and M4: high in a shot, and held high while the switch is held off
-xs2 p1 parkb s2 vdd vss nov_nand2
-xs4 p1 park4 s4 vdd vss nov_nand2
+xs2 p1 p1b parkb s2 vdd vss nov_nand2_pass
+xs4 p1 p1b park4 s4 vdd vss nov_nand2_pass
 xs2b s2 s2b vdd vss nov_inv
 xs4b s4 s4b vdd vss nov_inv
 .ends nov_slice

@@ -23,9 +23,14 @@ Xl4 vhh vss s4 s4b h4 lvlshift
 * M1: d stays at vdd, so A stays under 2vdd and L = 0.45 um serves; S6 gated by p2b
 Xm1 vdd n1 ven vss p2b ck2h p2b bootsw wm=20u lm=0.45u nm=4 cbw=20u
 * M2: A reaches 3vdd and A - n2 can pass 2.5 V as b2 falls, so L = 0.6 um; held off in 2x
-Xm2 n1 n2 ven vss s2 ck1h h2 bootsw wm=30u lm=0.6u nm=6 cbw=25.8u
+* long S6 against held-off leakage at ff_hot (hold2 79 nA at 4/0.5 um, 25 nA at 3/0.8 um).
+* Its gate is charged from vhh every 3x clock and a lower vhh raises M4's held-off leakage, so
+* it is kept narrow.
+Xm2 n1 n2 ven vss s2 ck1h h2 bootsw wm=30u lm=0.6u nm=6 cbw=25.8u ws6=3u ls6=0.8u
 * M3: C_B of M2, M3 and M4 is one 1 pF unit
 Xm3 n2 vout ven vss p2b ck2h ck2h bootsw wm=30u lm=0.6u nm=6 cbw=25.8u
 * M4: the doubler's output switch, delivering in the idle phase in 2x; held off in 3x
-Xm4 n1 vout ven vss s4 ck1h h4 bootsw wm=30u lm=0.6u nm=6 cbw=25.8u
+* long S6 against held-off leakage at ff_hot (hold4 63 nA at 4/0.5 um, 29 nA at 4/0.75 um);
+* longer slows the 2x delivery left at ckc (m4_ckc_v)
+Xm4 n1 vout ven vss s4 ck1h h4 bootsw wm=30u lm=0.6u nm=6 cbw=25.8u ws6=4u ls6=0.75u
 .ends pumpslice

@@ -121,6 +121,13 @@ the first and its delivery on top of the first shot doubled that clock's charge.
 all three clear at once: C2's bottom falls in the idle, M2 closes and joins n1 and n2 near 1.4 V,
 and M4 is held off. The first 3x shot after an up-shift therefore peaks below the steady 3x level.
 
+Most of these gates switch at a gear change just after their other input has turned off: park
+rises on p2, and park4 falls after pd has taken p1 low. A series stack would leave its middle
+node floating at that edge, and the 1.32 V supply leaves only 0.13 V of kick under the
+thin-oxide limit of 1.45 V. The S3 gates, the park gates and the gates that set parked and park4
+therefore pass the complement of their other input through a single device and have no stack
+node.
+
 ### Held-off switches
 
 A switch held off by the gear keeps S3 on, so B sits at vss, and S1 refreshes A to ven in every
@@ -131,8 +138,14 @@ higher of the slice's two 2vdd clocks, taken through two cross-gated hv PMOS ont
 and stays near 2 vdd whatever the gear, because the slice's generator runs in every shot. Each
 shifter ends in an inverter on vhh, so its output rises as soon as its strong side flips: an
 unbuffered shifter let B's fall kick the output 0.46 V below vss through S6's gate-drain
-capacitance. A copy of a held-off switch with d at 2 vdd draws under 30 nA from d at every
-corner (bootsw bench, rows r21_hold_m4 and r21_hold_m2).
+capacitance. vhh averages about 1.8 vdd at ff_hot against up to 2 vdd on d, so a held S6 sits
+in weak subthreshold at 85 C. The S6 of M4 is 4 um by 0.75 um and that of M2 3 um by 0.8 um
+(0.5 um in M1 and M3): at 0.5 um a held-off copy drew 63 and 79 nA from d at ff_hot. M2's is
+narrow because its gate is charged from vhh in every 3x clock, and a lower vhh raises M4's
+leakage. M4's length is the shortest that holds, because it slows M4's turn-on and leaves more
+of the 2x delivery to land after the comparator's clock rises (bootsw figure m4_ckc_v, 0.069 to
+0.081 V at tt, about 0.1 pC). A copy of a held-off switch with d at 2 vdd draws under 30 nA
+from d at every corner (bootsw bench, rows r21_hold_m4 and r21_hold_m2).
 
 ### Decision timing
 

@@ -475,3 +475,44 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
   capacitance to ground made the tap lag; a single cut-off NMOS leaked.
 - Fix: the second cut is a continuous-time comparator (no decision charge), a top cap on the tap
   sized against the string's body capacitance, and a stack of two cut-off devices.
+
+## Model capacitance run negative at ss_hot
+- Symptom: the model bench at ss_hot fitted a negative top-plate parasitic Cs1 at the 'after'
+  bias (n1 at 1.94 V), and the open-loop and regulation rows could not be judged there.
+- Cause: the capacitance deck is an AC run about an operating point, in which the 2vdd clocks are
+  not pumped, so vhh sat near vdd. The held-off S6 of M4, gated from vhh with its source on n1,
+  was then half on against S3 and its channel loaded n1.
+- Fix: the deck holds each slice's vhh at 1.9 vdd, its running level, as the open-loop deck
+  starts it.
+
+## Bench runs that stopped once shortened
+- Symptom: the bootsw bench, started near its running levels with .ic for 16 clocks a gear,
+  stopped at ss_hot with "timestep too small" on the non-overlap block's pdb 105 ns in. The
+  supply comparison's bench with a 1 ns step limit read its upper threshold one ramp step low at
+  ff_hot, and sup moved 41 ns after the deciding clock edge.
+- Cause: the start from .ic moves every logic node in the first clocks at once. With 1 ns steps
+  the flop of the supply comparison is stepped across its own regeneration.
+- Fix: the bootsw bench holds its step to 0.2 ns, and the supply comparison's bench to 0.5 ns,
+  where its thresholds and hysteresis read as with 0.2 ns.
+
+## Gear gates kicked past a rail
+- Symptom: lv_overstress at 1.458-1.532 V in the rail bench, on stack nodes of the gear logic in
+  the non-overlap block: nor2 gates of the park logic as the gear rose, and the S3 nand2 of M4
+  as the pd pulse cleared the gear. Narrower lower devices took ss_cold only from 1.555 to 1.532 V.
+- Cause: in these gates the edge that kicks the stack node always follows the other input's
+  turn-off, because park rises on p2 and park4 falls after pd has taken p1 low. The middle node
+  then floats, and the 1.32 V supply leaves 0.13 V for the kick.
+- Fix: those gates have no stack node. Each passes the complement of its other input through a
+  single device (nov_nand2_pass, nov_nor2_pass), the gb devices of the park latches are 0.25 um,
+  and the parked latch's lower inputs are reordered. The block's worst pair fell to 1.437 V. The
+  rail's worst pair is now the series pull-up of the supply comparison's output gate, kicked as
+  pd rises (1.499 V at ss_cold): still open.
+
+## Held-off S6 leaking at ff_hot
+- Symptom: held-off copies of M4 and M2 with d at 2 vdd drew 63 and 79 nA from d at ff_hot on the
+  drawn core, against 50 nA (1 % of the 5 uA load).
+- Cause: vhh, the level shifters' supply, averages about 2.38 V at ff_hot against 2.64 V on d, so
+  the held S6 (4 um by 0.5 um) sat in weak subthreshold at 85 C. A wider S6 leaked more than in
+  proportion, and a wider S6 in M2 pulled vhh lower and raised M4's leakage.
+- Fix: S6 of M4 at 4 um by 0.75 um and of M2 at 3 um by 0.8 um, in the schematic and the drawn
+  core: 28.6 and 24.9 nA at ff_hot.
