@@ -249,3 +249,17 @@ specification, the plan and the netlists, by first-order arithmetic and short ru
      - None taken: the response to a shortfall is one clock later; overstress is unaffected.
      - rail bench load steps and supply step to 1.08 V: rows gear_band_low and
        gear_band_high.
+
+Status of the gear's findings in the whole run of commit 0666b21:
+
+- R17: overstress met at every corner (3.011 to 3.066 V). lv_overstress is open at tt, ss_cold
+  and ss_hot (1.4663 to 1.5087 V). The worst pair is no longer in the gear's path but in the
+  supply comparison's output gate as pd rises; the non-overlap block's gear gates stay under
+  1.437 V.
+- R18: efficiency met, 48.56 % at tt and 45.84 % at ff_hot in 2x, 47.18 and 46.50 % at the slow
+  corners in 3x; ctrl_supply 4.70 uA; logic cases and supcmp rows met.
+- R19: overstress and ripple rows met at every corner.
+- R20: gear_band_low and gear_band_high met at every corner (1.9834 to 2.0345 V).
+- R21: r21_hold_m4 and r21_hold_m2 met at every corner, 30.5 and 25.8 nA at ff_hot, after the
+  S6 of M4 and M2 were lengthened.
+- G2: the ripple row is met; ff_hot reads 50.93 mV in 2x against the 50 mV budget, open.

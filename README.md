@@ -39,15 +39,10 @@ which lifts the efficiency at 50 uA from about 40 % to over 50 % at typical.
 
 The figures below come from one whole run, `bash .ci/run` (which calls `make test`: the
 measurement and model tests, `signoff run signoff/pumpcore.toml`, then `signoff run
-signoff/dogpump.toml`) on a clean clone of commit f282bb8 with an empty HOME, 8 cores. pumpcore
-gave **SIGNOFF PASS**. dogpump gave SIGNOFF FAIL on that commit, for the rows marked below. The
-final commit changes two benches against it: the boost2x bench instantiates the generator with
-its new vhh output (the r4 rows of the whole run gave no value), and the model's open-loop deck
-starts vhh and M4's bootstrap node at their running levels with a 0.2 ns step limit (it stopped
-at ss_cold). Both were run on the final commit at the corners named (`signoff sim
-signoff/dogpump.toml BENCH --corner C`). Every row that is not met stands in signoff/pending
-with its figure and attempts, so the final commit's verdict is SIGNOFF OPEN; no whole run was
-made of it.
+signoff/dogpump.toml`) on a clean clone of commit 0666b21 with an empty HOME, 8 cores, while two
+other simulations shared the machine. pumpcore gave **SIGNOFF PASS**. dogpump gave SIGNOFF OPEN:
+every row that is not met stands in signoff/pending with its figure and attempts. Later commits
+change documents and signoff/pending only.
 
 Every rail bench (reg, ripple, rail, plain, bootsw) runs the drawn pump core's extracted netlist
 (capacitance, from Magic), with the tub capacitance that no extraction brings added in the rail.
@@ -61,84 +56,85 @@ and the slow corners (1.08 V) in 3x.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| vout_mean, 5 uA | 1.92 to 2.08 V | 2.0071 | 2.0057 | 2.0059 | 2.0142 | met |
-| vout_mean, 50 uA | 1.92 to 2.08 V | 1.9971 (2x) | 1.9975 (3x) | 1.9975 (3x) | 2.0011 (2x) | met |
+| vout_mean, 5 uA | 1.92 to 2.08 V | 2.0070 | 2.0057 | 2.0059 | 2.0140 | met |
+| vout_mean, 50 uA | 1.92 to 2.08 V | 1.9975 (2x) | 1.9976 (3x) | 1.9977 (3x) | 2.0023 (2x) | met |
 | cmp_offset | -12 to 12 mV | -8.88 / +7.72 (mean -/+ 3 sigma, 50 samples) | - | - | - | met |
-| ripple | at most 60 mV | 37.04 (2x) | 24.69 (3x) | 37.44 (3x) | 51.04 (2x) | met; ff_hot over the 50 mV design target |
-| efficiency | at least 35 % | 48.59 (2x) | 47.15 (3x) | 46.51 (3x) | 45.72 (2x) | met (controller's cells counted) |
-| efficiency_typ (stretch) | at least 45 % | 48.59 | - | - | - | met |
+| ripple | at most 60 mV | 44.18 (2x) | 24.68 (3x) | 38.71 (3x) | 50.93 (2x) | met; ff_hot over the gear's 50 mV budget (pending) |
+| efficiency | at least 35 % | 48.56 (2x) | 47.18 (3x) | 46.50 (3x) | 45.84 (2x) | met (controller's cells counted) |
+| efficiency_typ (stretch) | at least 45 % | 48.56 | - | - | - | met |
 | startup | at most 10 us | - | 2.362 | - | - | met |
-| overstress | at most 3.3 V | 3.068 | 3.055 | 3.062 | 3.031 | met |
-| supply_current | at most 360 uA | 172.1 (2x) | - | - | - | met |
-| model_openloop | -5 to 5 % | -0.35 | -0.86 (final commit) | no value | -0.36 | pending (ss_hot) |
-| model_mean (5, 20, 50 uA; offset -12/+12 mV) | 1.92 to 2.08 V | 1.9767-2.0333 | 1.9730-2.0299 (final commit) | no value | 1.9802-2.0383 | pending (ss_hot) |
-| r2_m1_gate_drive to r2_m4_gate_drive | at least 0.97 V | 1.085-1.143 | 0.985-1.053 | 0.981-1.057 | 1.192-1.250 | met |
-| r21_hold_m4, r21_hold_m2 | -50 to 50 nA | 3.7, 5.0 | 0.5, 0.3 | 16.9, 27.3 | 61.6, 78.6 | pending (ff_hot) |
-| r4_ck2_low, r4_ck2b_low | at least 95 % | 98.82 | 99.05 | 98.68 | 98.54 | met (final commit) |
-| r4_ck2_high, r4_ck2b_high | at least 190 % | 193.6 | 193.9 | 193.6 | 193.3 | met (final commit) |
-| dead_time | 1 to 2 ns | 1.360 | 1.882 | 1.784 | 1.157 | met |
-| window_delay | at least 4 ns | 4.648 | 5.899 | 5.463 | 4.314 | met |
-| pd_state | at most 50 mV | 0.0005 | 0.0006 | 0.0007 | 0.0056 | met |
-| lv_overstress | at most 1.45 V | 1.486 | 1.532 | 1.489 | 1.458 | pending |
-| well_forward_bias | at least -0.3 V | -0.041 | -0.058 | -0.047 | -0.030 | met |
-| bypass_gap | at most 100 mV | 5.03 | 19.57 | 14.72 | 2.96 | met |
-| gear_band_low | at least 1.95 V | 1.9849 | 1.9891 | 1.9882 | 1.9863 | met |
-| gear_band_high | at most 2.05 V | 2.0316 | 2.0288 | 2.0366 | 2.0286 | met |
+| overstress | at most 3.3 V | 3.062 | 3.066 | 3.066 | 3.011 | met |
+| supply_current | at most 360 uA | 172.98 (2x) | - | - | - | met |
+| model_openloop | -5 to 5 % | -0.32 | -0.61 | -0.56 | -0.20 | met |
+| model_mean (5, 20, 50 uA; offset -12/+12 mV) | 1.92 to 2.08 V | 1.9768-2.0332 | 1.9729-2.0300 | 1.9730-2.0299 | 1.9803-2.0383 | met |
+| r2_m1_gate_drive to r2_m4_gate_drive | at least 0.97 V | 1.091-1.151 | 0.988-1.055 | 0.985-1.059 | 1.197-1.255 | met |
+| r21_hold_m4, r21_hold_m2 | -50 to 50 nA | 1.4, 1.2 | -8.2, -0.6 | 6.7, 10.8 | 30.5, 25.8 | met |
+| r4_ck2_low, r4_ck2b_low | at least 95 % | 98.82 | 99.05 | 98.68 | 98.54 | met |
+| r4_ck2_high, r4_ck2b_high | at least 190 % | 193.57 | 193.88 | 193.59 | 193.28 | met |
+| dead_time | 1 to 2 ns | 1.361 | 1.901 | 1.801 | 1.157 | met |
+| window_delay | at least 4 ns | 4.679 | 5.945 | 5.516 | 4.332 | met |
+| pd_state | at most 50 mV | 0.0006 | 0.0006 | 0.0007 | 0.0055 | met |
+| lv_overstress | at most 1.45 V | 1.4785 | 1.5087 | 1.4663 | 1.4482 | pending (tt, ss_cold, ss_hot) |
+| well_forward_bias | at least -0.3 V | -0.041 | -0.057 | -0.047 | -0.030 | met |
+| bypass_gap | at most 100 mV | 5.03 | 19.55 | 14.71 | 2.97 | met |
+| gear_band_low | at least 1.95 V | 1.9834 | 1.9876 | 1.9861 | 1.9848 | met |
+| gear_band_high | at most 2.05 V | 2.0281 | 2.0285 | 2.0345 | 2.0271 | met |
 | divider_ratio | -0.4 to 0.4 % | -0.235 / +0.219 (mean -/+ 3 sigma, 50 samples) | - | - | - | met |
 | supcmp_vth_up | 1.13 to 1.195 V | 1.1760 | 1.1777 | 1.1769 | 1.1744 | met |
 | supcmp_vth_dn | 1.135 to 1.165 V | 1.1448 | 1.1440 | 1.1440 | 1.1456 | met |
 | supcmp_hyst | at least 10 mV | 31.2 | 33.7 | 32.9 | 28.7 | met |
-| supcmp_supply | at most 1 uA | 0.452 | 0.338 | 0.434 | 0.773 | met |
-| supcmp_lv_overstress | at most 1.45 V | 1.245 | 1.241 | 1.243 | 1.349 | met |
+| supcmp_supply | at most 1 uA | 0.454 | 0.337 | 0.434 | 0.774 | met |
+| supcmp_lv_overstress | at most 1.45 V | 1.249 | 1.244 | 1.248 | 1.352 | met |
 | supcmp_mismatch | 1.135 to 1.165 V | 1.1355 / 1.1543 (mean -/+ 3 sigma, 20 samples) | - | - | - | met |
-| plain_shots | at least 1 shot | 34 | 28 | 28 | 20 | met |
+| plain_shots | at least 1 shot | 34 | 29 | 28 | 20 | met |
 | ctrl_supply | at most 5 uA | 4.701 (2x; kit cells) | - | - | - | met |
 | logic_failures, reset_failures | at most 0 | 0, 0 | - | - | - | met |
-| cocotb_failures | at most 0 checks | 0 | 0 (final commit) | no value | 2 | pending |
+| cocotb_failures | at most 0 checks | 0 | 0 | 0 | 2 | pending (ff_hot) |
 | flow_drc | at most 0 violations | 0 (routed, ORFS ihp-sg13g2) | - | - | - | met |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 1.568, 0.269 (slow Liberty corner, 5 % derate) | - | - | - | met |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 2.414, 0.113 (fast Liberty corner, 5 % derate) | - | - | - | met |
 | shot_a_delay, shot_b_delay, gear_delay | at most 3 ns | 1.01, 0.93, 1.43 (slow corner, routed) | - | - | - | met |
 
 pumpcore's own configuration (signoff/pumpcore.toml, kind analog) on the drawn core: drc
-clean (the kit's main and maximal decks), lvs match, area 68306 um^2 (424.5 x 160.9 um).
+clean (the kit's main and maximal decks), lvs match (122 devices, 24 ports), area 68306 um^2
+(424.5 x 160.9 um).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| core_current (open loop at 2.0 V, 3x, both slices every clock) | at least 55 uA | 231.2 | 161.1 | 160.7 | 300.0 | met (layout) |
-| core_current_2x (the same in 2x from 1.15 V) | at least 65 uA | 77.2 | 68.9 | 68.7 | 79.3 | met (layout) |
+| core_current (open loop at 2.0 V, 3x, both slices every clock) | at least 55 uA | 231.1 | 161.0 | 160.7 | 299.9 | met (layout) |
+| core_current_2x (the same in 2x from 1.15 V) | at least 65 uA | 76.7 | 68.5 | 68.1 | 78.8 | met (layout) |
 | ring_check | at most 0 | 0 | 0 | 0 | 0 | met (layout) |
 
-The held-off rows fail at ff_hot because vhh, the higher of the generator's two clocks, is about
-1.94 vdd while the bench holds d at 2 vdd, so a held S6 sits in subthreshold at 85 C. The
-thin-oxide row fails on stack nodes of the gear gates in the non-overlap block. The model's
-capacitance block run gives a negative Cs1 at ss_hot, and the cocotb plant, the model's 3x rail
-with the gear held, overshoots past 2.08 V at ff_hot where the transistors peak at 2.049 V.
-signoff/pending has the figures, the attempts and the next steps.
+The thin-oxide row fails on the supply comparison's output gate (xsup.xq2p, the pd device of a
+series pull-up) as the pd pulse rises at 7.6 us; the non-overlap block's worst pair is 1.437 V.
+The cocotb plant, the model's 3x rail with the gear held, overshoots past 2.08 V at ff_hot where
+the transistors peak at 2.049 V. signoff/pending has the figures, the attempts and the next steps.
 
 Planted faults, each a patch under tests/faults/ applied to a copy: wrong_ring (a tub ring on
 the wrong net) fails ring_check; short_dead_time (the non-overlap delay cut short) fails
 dead_time; shot_after_high (the controller fires after a high sample) and no_up_shift (three lows
 in 2x no longer shift up) fail logic_failures; m2_not_held (M2's S3 keeps its 3x wiring, so 2x
-never holds M2 off) fails r21_hold_m2 (4988 nA at tt, checked on a copy); weak_p2b_buffer fails
-model_openloop.
+never holds M2 off) fails r21_hold_m2. weak_p2b_buffer (the p2b buffers at minimum size) no
+longer fails model_openloop on the gear's circuit (+1.34 to +3.47 % against 5 % in the same run);
+it stays in as a listed miss in signoff/pending.
 
 Other figures of the same run, from the run folders' logs:
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | reg: share of the window in 2x, 50 uA / 5 uA | 100 / 73 (one down-shift) | 0 / 0 | 0 / 0 | 100 / 100 |
-| reg shots in 200 clocks, 50 uA / 5 uA | 188 / 19 | 123 / 14 | 126 / 15 | 100 / 14 |
-| reg q_shot_pc (load charge a shot), 50 uA | 2.660 | 4.065 | 3.968 | 5.000 |
-| reg idd_cells_ua (controller's kit cells, in the rail's gear), 50 uA | 4.927 | 3.946 | 4.032 | 7.189 |
-| reg eff_rtl_pct (controller as RTL, cells not counted), 50 uA | 50.02 | 48.12 | 47.47 | 47.79 |
-| reg idd_skip_ua (clocks with no shot), 50 uA | 23.84 | 16.25 | 17.35 | 35.63 |
+| reg shots in 200 clocks, 50 uA / 5 uA | 190 / 19 | 123 / 15 | 126 / 15 | 102 / 14 |
+| reg q_shot_pc (load charge a shot), 50 uA | 2.632 | 4.065 | 3.968 | 4.902 |
+| reg idd_cells_ua (controller's kit cells, in the rail's gear), 50 uA | 4.941 | 3.947 | 4.036 | 7.214 |
+| reg eff_rtl_pct (controller as RTL, cells not counted), 50 uA | 49.99 | 48.15 | 47.46 | 47.90 |
+| reg idd_skip_ua (clocks with no shot), 50 uA | 23.87 | 16.27 | 17.42 | 35.68 |
 | reg cout_pf (vout's capacitance at the corner) | 282.9 | 274.0 | 272.8 | 292.2 |
-| reg idd_rail_ua, 5 uA (cells not counted) | 32.01 | 31.23 | 33.14 | 42.97 |
-| reg eff_rtl_pct, 5 uA (cells not counted) | 25.29 | 29.64 | 28.46 | 19.53 |
-| rail t_settle_us | 1.809 | 2.362 | 2.409 | 1.508 |
+| reg idd_rail_ua, 5 uA (cells not counted) | 31.96 | 32.65 | 33.09 | 42.92 |
+| reg eff_rtl_pct, 5 uA (cells not counted) | 25.26 | 30.64 | 28.44 | 19.51 |
+| rail t_settle_us | 1.809 | 2.362 | 2.410 | 1.508 |
 | rail gear_changes | 4 | 4 | 4 | 4 |
-| rail idd_pd_ua (power-down) | 0.937 | 1.502 | 4.269 | 1.528 |
+| rail idd_pd_ua (power-down) | 0.940 | 1.498 | 4.423 | 1.520 |
+| efficiency, 180-clock windows from clocks 20, 30, 40 (benches/window.py), spread | 0.014 | 0.003 | 0.002 | 0.186 |
 
 ![rail at tt](doc/rail_typ.png)
 
@@ -147,39 +143,41 @@ The plot is benches/plot_rail.py on the rail bench at tt of the same run (`make 
 ### Run time
 
 Simulation time of the same run, as .ci/run prints it (one run is one ngspice process on one
-core; the eight cores ran eight at a time). The planted faults' own folders, which wrap their
-runs, are no longer counted a second time.
+core). The machine had 8 cores and ran two other simulations beside the run, so the eight
+regulation runs shared the cores with three others for their whole length, and per-run times
+are longer than on an idle machine.
 
 | bench | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| pumpcore/corecurrent, ringcheck, wrong_ring | 12 | 0.8 | 0.18 |
-| boost2x | 4 | 0.5 | 0.14 |
-| bootsw | 4 | 3.1 | 0.78 |
-| ctrlpower | 1 | 2.9 | 2.88 |
-| divratio | 50 | 0.2 | 0.01 |
-| nonoverlap | 4 | 3.7 | 1.08 |
-| offset | 50 | 6.2 | 0.21 |
-| plain | 4 | 6.1 | 1.67 |
-| rail | 4 | 36.3 | 9.76 |
-| reg (rail, and the controller's cells at 50 uA) | 8 | 57.5 | 9.26 |
-| ripple | 4 | 27.5 | 7.41 |
-| model (block runs, model, cocotb) | 4 | 14.2 | 3.66 |
-| flow (one run) | 1 | 2.2 | 2.19 |
-| logic, reset | 2 | 0.0 | 0.02 |
-| planted faults short_dead_time, shot_after_high, weak_p2b_buffer | 9 | 16.5 | 3.52 |
-| all | 161 | 177.7 | |
+| pumpcore/corecurrent, corecurrent2x, ringcheck, wrong_ring | 16 | 4.3 | 0.59 |
+| boost2x | 4 | 0.6 | 0.15 |
+| bootsw | 4 | 15.8 | 4.28 |
+| ctrlpower | 1 | 5.0 | 4.95 |
+| divratio | 50 | 0.3 | 0.01 |
+| nonoverlap | 4 | 2.2 | 0.57 |
+| offset | 50 | 8.8 | 0.27 |
+| plain | 4 | 15.5 | 4.05 |
+| rail | 4 | 78.0 | 20.00 |
+| reg (rail, and the controller's cells at 50 uA) | 8 | 157.5 | 22.97 |
+| ripple | 4 | 79.0 | 20.15 |
+| supcmp (4 corners, 20 mismatch samples) | 24 | 11.0 | 0.55 |
+| model (block runs, model, cocotb) | 4 | 24.8 | 6.42 |
+| flow (one run) | 1 | 1.1 | 1.14 |
+| logic, reset | 2 | 0.0 | 0.04 |
+| planted faults m2_not_held, short_dead_time, weak_p2b_buffer, no_up_shift, shot_after_high | 14 | 50.7 | 8.82 |
+| all | 194 | 454.7 | |
 
-The whole run is over its 100 core-minute budget (pending: runtime, with the attempts). This
-machine ran the benches that did not change about 1.6 times slower than the machine of the
-d7c251e run (model 14.2 against 8.1 core-minutes, offset 6.2 against 4.2), so that run's 116.5
-would print about 185 here. The controller's cells add 8.2 core-minutes and the plain bench 6.1.
-On two cores the run is about 90 minutes of simulation, within CI's 120. The simulator runs with gear integration,
-reltol 1e-3 and `set xtrtol=7`, which keeps the default trtol that the controller's XSPICE
-devices would otherwise cut to 1 for the whole circuit. Every transient of the rail limits its
-step to 0.2 ns: a longer step across the comparator's regeneration can leave Newton with an
-iterate far outside the rails, from which ngspice retries the step and the kit's OSDI models keep
-returning NaN (doc/failures.md, "Timestep too small: the cause"). That replaces the breakpoints
-of earlier commits, and the regulation deck takes about 10 % fewer time points than with them.
+The whole run took 69 min 38 s and is far over its budget (pending: runtime, with the attempts).
+The gear doubled the rail's devices, and the four rail-level benches (reg, ripple, rail, plain)
+now take about 330 of the 455 core-minutes. This machine ran the unchanged reg run of commit
+6a4d574 (tt, 50 uA) in 382.7 s, against 322 s on the machine of the review, so the 180
+core-minutes of a 2-core CI are about 214 here. The simulator runs with gear integration, reltol
+1e-3 and `set xtrtol=7`, which keeps the default trtol that the controller's XSPICE devices would
+otherwise cut to 1 for the whole circuit. Every transient of the rail limits its step to 0.2 ns:
+a longer step across the comparator's regeneration can leave Newton with an iterate far outside
+the rails, from which ngspice retries the step and the kit's OSDI models keep returning NaN
+(doc/failures.md, "Timestep too small: the cause"). About 250 of a regulation clock's 314 time
+points sit at that limit.
 
 ## Set-up and use
 
@@ -227,7 +225,7 @@ While designing, run one bench at one corner:
 | ripple | benches/ripple.sp | ripple_mv with a 50 mV, 1 MHz, 1 ns-edge square wave on vdd |
 | rail | benches/rail.sp (+ rail_post.py) | from all nodes at 0 V: enable at 0.2 us with 50 uA at the corner's supply, 5 uA from 4.2 to 4.6 us, supply ramped to 1.32 V at 5.0 us (2x at every corner), 5 uA from 6.3 to 7.0 us, a 60 ns pd pulse at 7.6 us, supply ramped to 1.08 V at 9.5 us (3x), power-down at 11.0 us, end at 13.0 us. t_settle_us, vmax_v (every terminal pair of every device, bulk and wells, every time point), lv_vmax_v, well_min_v, byp_gap_mv, band_min_v and band_max_v (4.0-7.6 us and 9.3-11.0 us), gear_changes, idd_pd_ua |
 | offset | benches/offset.sp | offset_mv, one mismatch sample with the rail's source impedances on both inputs (50 fixed seeds) |
-| bootsw | benches/bootsw.sp | 40 clocks of slice a in 3x, then 40 in 2x: gate drive A - E and D - E of M1-M4 at the end of transfer; iout and iout2x open loop at 2.0 V; hold4_na and hold2_na, the current from d at 2vdd of a copy of M4 held off in 3x and of M2 held off in 2x |
+| bootsw | benches/bootsw.sp | 16 clocks of slice a in 3x, then 16 in 2x, from near the running levels: gate drive A - E and D - E of M1-M4 at the end of transfer; iout and iout2x open loop at 2.0 V; hold4_na and hold2_na, the current from d at 2vdd of a copy of M4 held off in 3x and of M2 held off in 2x |
 | boost2x | benches/boost2x.sp | 2vdd clock levels after 20 clocks from 0 V |
 | nonoverlap | benches/nonoverlap.sp | dead time, window delay, pd state, ckc_rise_ns, C2's bottom parked and cleared with the gear |
 | supcmp | benches/supcmp.sp | vth_up_v, vth_dn_v and hyst_mv on a 1.10-1.20-1.10 V supply ramp, idd_ua, lv_vmax_v, idd_pd_ua, sup_delay_ns; a 20-sample mismatch run of vth_dn_v |

@@ -53,48 +53,55 @@ few microseconds after enable.
 ## Electrical characteristics
 
 Every figure below comes from one whole sign-off run, `bash .ci/run` on a clean clone of commit
-ad2b90d (8 cores, 28 min 42 s), from signoff's spec/values.csv and the run folders' logs. The
-corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C) and ff_hot
-(ff, 1.32 V, 85 C), with rhigh and MIM at their matching extremes. "Extracted" figures simulate
-the drawn pump core's extracted netlist (capacitance) in the rail, with the other blocks as
-schematics; "schematic" figures come from block benches; "model" figures from model/pump.py with
-its parameters measured at the same corner. The controller runs as RTL in the rail benches. At
-50 uA, efficiency and supply current add the regulation current of its kit cells at the corner
-(3.7 to 6.1 uA); at 5 uA they leave the cells out.
+0666b21 (8 cores), from the run folders' logs. The corners are tt (1.20 V, 27 C), ss_cold (ss,
+1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C) and ff_hot (ff, 1.32 V, 85 C), with rhigh and MIM at
+their matching extremes. "Extracted" figures simulate the drawn pump core's extracted netlist
+(capacitance) in the rail, with the other blocks as schematics; "schematic" figures come from
+block benches; "model" figures from model/pump.py with its parameters measured at the same
+corner. The controller runs as RTL in the rail benches. At 50 uA, efficiency and supply current
+add the regulation current of its kit cells at the corner (3.9 to 7.2 uA); at 5 uA they leave the
+cells out. The gear column gives the gear each figure ran in: at 50 uA tt and ff_hot regulate in
+2x and the slow corners in 3x.
 
-| parameter | conditions | min | typ (tt) | max | limit | source |
-|---|---|---|---|---|---|---|
-| mean output | 5 uA, 200 clocks | 2.0023 (ss_cold) | 2.0038 | 2.0058 (ff_hot) | 1.92 to 2.08 V | extracted |
-| mean output | 50 uA, 200 clocks | 1.9953 (ss_cold) | 1.9982 | 1.9982 (tt) | 1.92 to 2.08 V | extracted |
-| mean output | 5-50 uA, comparator offset at -12 and +12 mV | 1.9727 | | 2.0301 | 1.92 to 2.08 V | model |
-| output ripple | 50 uA, 50 mV 1 MHz square wave on vdd | 27.5 (ss_hot) | 36.8 | 41.4 (ff_hot) | at most 60 mV pp | extracted |
-| efficiency | 50 uA, controller's cells counted | 36.0 (ff_hot) | 40.5 | 44.5 (ss_cold) | at least 35 % | extracted |
-| efficiency | 5 uA, controller as RTL | 19.2 (ff_hot) | 25.1 | 29.8 (ss_cold) | | extracted |
-| supply current | 50 uA, controller's cells counted | | 205.8 | | at most 360 uA | extracted |
-| supply current | 5 uA, controller as RTL | 31.1 (ss_cold) | 33.3 | 39.6 (ff_hot) | | extracted |
-| supply current, power-down | pd high | 0.11 (ss_cold) | 0.30 | 0.80 (ff_hot) | | extracted |
-| start-up time | pd falling to inside the band, 50 uA, 1.08 V, -20 C | | | 4.51 | at most 10 us | extracted |
-| largest terminal voltage, any device | start-up, load steps, power-down | 2.56 | 2.74 | 2.88 | at most 3.3 V | extracted |
-| largest terminal voltage, thin oxide | same | 1.16 | 1.29 | 1.43 | at most 1.45 V | extracted |
-| comparator offset | mean -/+ 3 sigma, 50 samples | -8.88 | | +7.72 | within +-12 mV | schematic |
-| divider ratio error | mean -/+ 3 sigma, 50 samples | -0.235 | | +0.219 | within +-0.4 % | schematic |
-| open-loop output | 50 uA, both slices every clock | 2.376 (ss_hot) | 2.791 | 3.178 (ff_hot) | | transistors, extracted core |
-| model against transistors, open loop | 50 uA | -0.24 | -0.16 | +0.19 | within +-5 % | model |
-| open-loop core current | vout held at 2.0 V | 72.8 (ss_cold) | 106.0 | 140.3 (ff_hot) | at least 55 uA | extracted (pumpcore) |
-| controller supply | regulation, kit cells | | 4.13 | | at most 5 uA | schematic (kit cells) |
-| controller clock to shot | slow corner, routed | | | 1.09 | at most 3 ns | flow |
+| parameter | conditions | gear | min | typ (tt) | max | limit | source |
+|---|---|---|---|---|---|---|---|
+| mean output | 5 uA, 200 clocks | 2x at tt (73 % of the window) and ff_hot, 3x at ss | 2.0057 (ss_cold) | 2.0070 | 2.0140 (ff_hot) | 1.92 to 2.08 V | extracted |
+| mean output | 50 uA, 200 clocks | 2x at tt and ff_hot, 3x at ss | 1.9975 (tt) | 1.9975 | 2.0023 (ff_hot) | 1.92 to 2.08 V | extracted |
+| mean output | 5-50 uA, comparator offset at -12 and +12 mV | 3x | 1.9729 | | 2.0383 | 1.92 to 2.08 V | model |
+| output ripple | 50 uA, 50 mV 1 MHz square wave on vdd | 2x at tt and ff_hot, 3x at ss | 24.7 (ss_cold) | 44.2 | 50.9 (ff_hot) | at most 60 mV pp | extracted |
+| efficiency | 50 uA, controller's cells counted | 2x at tt and ff_hot, 3x at ss | 45.8 (ff_hot) | 48.6 | 48.6 (tt) | at least 35 % | extracted |
+| efficiency | 5 uA, controller as RTL | as mean output at 5 uA | 19.5 (ff_hot) | 25.3 | 30.6 (ss_cold) | | extracted |
+| supply current | 50 uA, controller's cells counted | 2x | | 173.0 | | at most 360 uA | extracted |
+| supply current | 5 uA, controller as RTL | as mean output at 5 uA | 32.0 (tt) | 32.0 | 42.9 (ff_hot) | | extracted |
+| supply current, power-down | pd high | | 0.94 (tt) | 0.94 | 4.42 (ss_hot) | | extracted |
+| start-up time | pd falling to inside the band, 50 uA, 1.08 V, -20 C | 3x | | | 2.36 | at most 10 us | extracted |
+| output through gear changes | 1.08 <-> 1.32 V supply steps, 5 <-> 50 uA load steps, a 60 ns pd pulse | both | 1.9834 (tt) | | 2.0345 (ss_hot) | 1.95 to 2.05 V | extracted |
+| largest terminal voltage, any device | start-up, load and supply steps, pd pulse, power-down | both | 3.011 | 3.062 | 3.066 | at most 3.3 V | extracted |
+| largest terminal voltage, thin oxide | same | both | 1.448 | 1.479 | 1.509 | at most 1.45 V (missed) | extracted |
+| comparator offset | mean -/+ 3 sigma, 50 samples | | -8.88 | | +7.72 | within +-12 mV | schematic |
+| divider ratio error | mean -/+ 3 sigma, 50 samples | | -0.235 | | +0.219 | within +-0.4 % | schematic |
+| supply threshold, rising | supply ramp at 0.83 mV a clock | 3x to 2x | 1.1744 (ff_hot) | 1.1760 | 1.1777 (ss_cold) | 1.13 to 1.195 V | schematic |
+| supply threshold, falling | same | 2x to 3x | 1.1440 (ss) | 1.1448 | 1.1456 (ff_hot) | 1.135 to 1.165 V | schematic |
+| open-loop output | 50 uA, both slices every clock | 3x | 2.764 (ss_hot) | 3.171 | 3.548 (ff_hot) | | extracted |
+| model against transistors, open loop | 50 uA | 3x | -0.61 | -0.32 | -0.20 | within +-5 % | model |
+| open-loop core current | vout held at 2.0 V | 3x | 160.7 (ss_hot) | 231.1 | 299.9 (ff_hot) | at least 55 uA | extracted (pumpcore) |
+| open-loop core current | vout held at 2.0 V, 1.15 V supply | 2x | 68.1 (ss_hot) | 76.7 | 78.8 (ff_hot) | at least 65 uA | extracted (pumpcore) |
+| held-off switch current | copy with d at 2 vdd | M4 in 3x, M2 in 2x | -8.2 (ss_cold) | 1.4 | 30.5 (ff_hot) | within +-50 nA | extracted core, schematic copy |
+| controller supply | regulation, kit cells | 2x | | 4.70 | | at most 5 uA | schematic (kit cells) |
+| controller clock to shot | slow corner, routed | | | | 1.43 | at most 3 ns | flow |
 
-At tt the controller's skip pattern repeats about every 60 clocks, so the 200-clock window holds
-three and a third of them, and where it starts moves efficiency by about a point.
+The efficiency of 180-clock windows that start 20, 30 and 40 clocks after the pre-charge agrees
+within 0.19 points at every corner (doc/design.md, Efficiency and the window's start).
 
-The model's parameters at each corner (`make model` prints the same table):
+The model's parameters at each corner (`make model` prints the same table). The model knows only
+the 3x gear so far, so its open-loop and regulation figures are 3x figures:
 
 | corner | C1, C2 pF | Cs1, Cs2 fF | Ron M1/M2/M3 ohm | qb2, qb3 fC | offset mV | delay ns | open loop at 50 uA, transistors V | model V | error % | model mean V (5-50 uA, +-12 mV) | model efficiency % |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.020, 4.020 | 110, 148 | 241/258/276 | 223, 189 | +0.04 | 1.66 | 2.7914 | 2.7868 | -0.16 | 1.9752 to 2.0284 | 40.7 |
-| ss_cold | 3.620, 3.620 | 111, 136 | 342/392/448 | 167, 149 | -0.01 | 2.70 | 2.3908 | 2.3850 | -0.24 | 1.9727 to 2.0267 | 44.1 |
-| ss_hot | 3.622, 3.622 | 108, 142 | 464/487/541 | 171, 154 | +0.05 | 2.95 | 2.3765 | 2.3811 | +0.19 | 1.9729 to 2.0266 | 43.4 |
-| ff_hot | 4.421, 4.421 | 106, 145 | 217/219/231 | 297, 230 | -0.02 | 1.27 | 3.1777 | 3.1814 | +0.12 | 1.9729 to 2.0301 | 36.0 |
+| tt | 8.031, 8.031 | 227, 156 | 244/263/279 | 228, 221 | +0.04 | 1.66 | 3.1712 | 3.1610 | -0.32 | 1.9768 to 2.0332 | 42.8 |
+| ss_cold | 7.230, 7.230 | 220, 151 | 331/416/440 | 194, 184 | -0.01 | 2.70 | 2.7781 | 2.7612 | -0.61 | 1.9729 to 2.0300 | 46.9 |
+| ss_hot | 7.233, 7.233 | 222, 153 | 445/510/529 | 201, 188 | +0.05 | 2.95 | 2.7639 | 2.7484 | -0.56 | 1.9730 to 2.0299 | 46.3 |
+| ff_hot | 8.832, 8.832 | 229, 140 | 219/220/233 | 269, 262 | -0.02 | 1.27 | 3.5480 | 3.5408 | -0.20 | 1.9803 to 2.0383 | 36.6 |
 
 ### Ripple, model and transistors
 
@@ -161,17 +168,19 @@ length and phase.
 
 The lines are the model at each corner's measured parameters (offset at its nominal value, the
 ripple with the 50 mV, 1 MHz square wave on vdd), the points the transistor benches of the same
-run. model/curves.py draws the plot from the run folder
+run. The plot is from the whole run of commit ad2b90d, before the gear, and shows the 3x rail
+only; the curves of both gears are not drawn yet. model/curves.py draws the plot from the run folder
 (`python3 model/curves.py build/signoff/dogpump doc/datasheet_curves.png`).
 
 ![rail at tt: start-up, load steps, power-down](rail_typ.png)
 
-The start-up, load steps and power-down at tt are the rail bench (`make typ`).
+The start-up, load and supply steps through both gear changes, the pd pulse and power-down at
+tt are the rail bench of the whole run of commit 0666b21 (`make typ` redraws it).
 
 ![open-loop output against load at tt, transistors and model](vi.png)
 
 The open-loop output against load at tt is `make vi`, the pump core, drivers and non-overlap
-with vout forced from vdd to 3.3 V. This is characterisation only: at the fast corner the
+with vout forced from vdd to 3.3 V, in 3x; the plot is from commit ad2b90d, before the gear. This is characterisation only: at the fast corner the
 open-loop output passes 3 V, beyond what the rail ever lets a device see.
 
 ## Simulating the rail
@@ -180,7 +189,9 @@ The rail's netlists run in ngspice 45 with the kit's models. netlist/ctrl.sp run
 RTL through d_cosim (build/ctrl.vvp, `make build/ctrl.vvp`), and `set xtrtol=7` in the simulator's
 start-up file keeps the XSPICE devices from tightening the step control of the whole circuit.
 netlist/ctrl_cells.sp is the same controller in the kit's cells, which costs about six times the
-run time.
+run time. With the cells in the loop the rail needs a 0.05 ns step limit: at 0.1 ns a regulation
+run at tt stopped with "timestep too small" at 0.851 us, and at 0.05 ns the regulation deck ran
+through at tt and ss_cold (about 11000 s each, commit 9369078).
 
 A transient of the rail must limit its step to 0.2 ns (`.tran 0.5n T 0 0.2n`). A longer step
 taken across the comparator's regeneration can leave Newton with an iterate far outside the
@@ -202,8 +213,11 @@ The other blocks are schematics at this release.
 
 ## Sign-off
 
-`signoff run signoff/pumpcore.toml` gave SIGNOFF PASS (drc clean on the kit's main and maximal
-decks, lvs match, every ring on its net) and `signoff run signoff/dogpump.toml` gave SIGNOFF PASS
-in the same run of ad2b90d. What stands open (signoff/pending): efficiency at typical against
-the 45 % stretch row (40.5 %), the run time of the whole sign-off run against its budget, and the
-rings that no device's bulk lets lvs compare, which the project's own ring check covers.
+In the whole run of commit 0666b21, `signoff run signoff/pumpcore.toml` gave SIGNOFF PASS (drc
+clean on the kit's main and maximal decks, lvs match, every ring on its net) and `signoff run
+signoff/dogpump.toml` gave SIGNOFF OPEN. What stands open (signoff/pending): the thin-oxide
+overstress row at tt, ss_cold and ss_hot (the supply comparison's output gate as pd rises), two
+checks of the cocotb bench at ff_hot (its plant does not know the gear yet), the planted fault
+weak_p2b_buffer that no longer moves the model's open-loop row, the ripple of 2x at ff_hot
+against the gear's 50 mV budget, the run time of the whole sign-off run against its budget, and
+the rings that no device's bulk lets lvs compare, which the project's own ring check covers.

@@ -337,6 +337,33 @@ to the second set of breakpoints in the rail and regulation decks (Design failur
 commit 0b88a9a. The breakpoints have since been replaced by a 0.2 ns step limit ("Timestep too
 small: the cause"), and the crossings have not been run again since.
 
+## Efficiency and the window's start
+
+A pulse-skipping rail ends a window at another point of its skip pattern than where it began, so
+the reg bench counts the energy left on vout's capacitance with the energy delivered to the load:
+
+    eff_pct = (vout_mean iload T + C_out (V1^2 - V0^2) / 2) / (E_rail + vdd I_cells T)
+
+C_out is measured at the corner (benches/model/output.sp: the 100 pF load, the reservoir and the
+divider at 2.0 V, 273 to 292 pF). The reg bench keeps the supply energy in reg.raw, and
+benches/window.py reads the efficiency of windows of 180 clocks that start 20, 30 and 40 clocks
+after the pre-charge switch opens. It first computes the bench's own window, 200 clocks from
+clock 20, which must give the figure that the bench printed (it did at every corner, within
+0.001 points). Whole run of commit 0666b21 (`python3 benches/window.py` on its four reg runs at
+50 uA):
+
+| corner, gear | counted, cells included: from 20, 30, 40 | spread | uncounted, RTL: from 20, 30, 40 | spread |
+|---|---|---|---|---|
+| tt, 2x | 48.533, 48.525, 48.520 | 0.014 | 49.806, 49.835, 49.859 | 0.053 |
+| ff_hot, 2x | 45.855, 45.669, 45.852 | 0.186 | 47.148, 48.008, 47.145 | 0.863 |
+| ss_cold, 3x | 47.192, 47.194, 47.191 | 0.003 | 48.176, 48.184, 48.194 | 0.018 |
+| ss_hot, 3x | 46.522, 46.523, 46.524 | 0.002 | 47.406, 47.413, 47.416 | 0.011 |
+
+All four agree within 0.2 points, ff_hot only just. The stored-energy term counts vout's
+capacitance, not the charge held on the flying caps at a window's end. At ff_hot, where a 2x
+decision moves the most charge (about 10 pC), the window from clock 30 reads 0.19 points below
+the other two, and the bench's own window gives 45.838 %.
+
 ## Controller's cells in the regulation bench
 
 The reg bench (benches/reg.py) counts the controller's kit cells in efficiency and supply
@@ -384,3 +411,22 @@ time on the 8-core machine with other simulations running. Only these two corner
 compared. On the current fixture the bench gives 40.52 % and 205.82 uA at tt and 36.02 % and
 210.16 uA at ff_hot (`signoff sim signoff/dogpump.toml reg --corner C --at iload=50u`, working
 tree on 1d29979).
+
+### After the gear
+
+The gear changed the logic and its activity, so the comparison was repeated on commit 9369078
+with the drawn core extracted, at tt (2x) and ss_cold (3x) and 50 uA. The cells in the loop are
+the reg deck of that commit with the ctrl subcircuit replaced by a wrapper of
+netlist/ctrl_cells.sp and the kit's standard-cell netlist, run in plain ngspice with a 0.05 ns
+step limit (at 0.1 ns a tt run stopped with "timestep too small" at 0.851 us). Efficiency counts
+the energy stored on vout's capacitance, with the bench's C_out of the corner. The bench is
+`signoff sim signoff/dogpump.toml reg --corner C --at iload=50u` on the same commit.
+
+| corner, gear | efficiency %: in the loop, bench | supply current uA: in the loop, bench | seconds: in the loop, rail and cells of the bench |
+|---|---|---|---|
+| tt, 2x | 48.456, 48.591 | 172.47, 172.11 | 10870, 764 + 166 |
+| ss_cold, 3x | 47.081, 47.150 | 196.02, 195.81 | 11194, 1231 + 266 |
+
+The bench is within 0.14 points and 0.36 uA of the cells in the loop at tt, and within 0.07
+points and 0.21 uA at ss_cold, both inside 0.2 points and 0.5 uA. Seconds are wall time on
+the 8-core machine with other simulations running.
