@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import rawfile  # noqa: E402
 import reg  # noqa: E402
 import reg_post  # noqa: E402
+import window  # noqa: E402
 
 
 def write_raw(path, vectors, binary=True, drop_bytes=0):
@@ -367,6 +368,41 @@ class RegEfficiency(unittest.TestCase):
             reg_post.stored_energy(v["time"][:-1], v["v(vout)"], self.C, self.T0, self.T1)
         with self.assertRaises(ValueError):
             reg_post.efficiency(2.0, 50e-6, 10e-6, 20e-12, 0.0)
+
+
+class WindowScript(unittest.TestCase):
+    """benches/window.py on a reg run folder written from a skip pattern of known efficiency."""
+    C, ETA, ILOAD, TCLK = 250e-12, 0.40, 50e-6, 50e-9
+
+    def folder(self, eff_pct):
+        # a 70 mV shot every seventh clock into 250 pF, 50 uA drawn, and a supply that delivers
+        # every joule that reached the load or vout at 40 %
+        t = np.arange(0, window.TREL + 221 * self.TCLK, 0.25e-9)
+        clock = np.floor(t / self.TCLK).astype(int)
+        shot = (clock % 7 == 0) & (t - clock * self.TCLK > 20e-9)
+        dv = np.where(shot, 70e-3 / (30e-9 / 0.25e-9), 0.0) - self.ILOAD / self.C * 0.25e-9
+        vout = 1.98 + np.concatenate([[0.0], np.cumsum(dv[1:])])
+        e_load = np.concatenate([[0.0], np.cumsum(0.5 * (vout[1:] + vout[:-1]) * self.ILOAD * np.diff(t))])
+        e_supply = (e_load + 0.5 * self.C * (vout ** 2 - vout[0] ** 2)) / self.ETA
+        folder = tempfile.mkdtemp()
+        write_raw(os.path.join(folder, "reg.raw"), {"time": t, "v(vout)": vout, "v(edd)": e_supply / 1e-9})
+        with open(os.path.join(folder, "header.spice"), "w") as f:
+            f.write("* tt iload=50u\n.param vdd=1.2\n.param iload=50u\n")
+        with open(os.path.join(folder, "command.log"), "w") as f:
+            f.write(f"eff_rtl_pct = {eff_pct}\ncout_pf = 250\ngear_2x_pct = 100\n"
+                    f"eff_pct = {eff_pct}\nidd_cells_ua = 0\n")
+        return folder
+
+    def test_known_efficiency_at_every_start(self):
+        got, rows = window.windows(self.folder(40.0))
+        self.assertEqual([(row["start"], row["length"]) for row in rows], [(20, 200), (20, 180), (30, 180), (40, 180)])
+        for row in rows:
+            self.assertAlmostEqual(row["counted"], 40.0, delta=0.01)
+            self.assertAlmostEqual(row["counted_rtl"], 40.0, delta=0.01)
+
+    def test_bench_figure_that_disagrees_fails(self):
+        with self.assertRaises(ValueError):
+            window.windows(self.folder(41.0))
 
 
 class RegBench(unittest.TestCase):

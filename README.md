@@ -42,7 +42,8 @@ measurement and model tests, `signoff run signoff/pumpcore.toml`, then `signoff 
 signoff/dogpump.toml`) on a clean clone of commit 0666b21 with an empty HOME, 8 cores, while two
 other simulations shared the machine. pumpcore gave **SIGNOFF PASS**. dogpump gave SIGNOFF OPEN:
 every row that is not met stands in signoff/pending with its figure and attempts. Later commits
-change documents and signoff/pending only.
+change documents and signoff/pending, and add a test of benches/window.py to the measurement
+tests (`make measure-tests`, 60 tests passed).
 
 Every rail bench (reg, ripple, rail, plain, bootsw) runs the drawn pump core's extracted netlist
 (capacitance, from Magic), with the tub capacitance that no extraction brings added in the rail.
@@ -247,7 +248,8 @@ planted terminal pair over 3.3 V found and named, wells below the substrate, a s
 unequal values in both orders wherever a worst is picked, an extracted-style netlist with plain C
 and R elements inside a block, the skip-only current at two scales, and missing, truncated and
 garbled raw files, which must fail; the stored-energy term and the efficiency with a known ramp and
-with a skip pattern whose true efficiency is known, read from windows at three starts; the band
+with a skip pattern whose true efficiency is known, read from windows at three starts, also through
+benches/window.py on a run folder written from that pattern; the band
 and gear figures of the rail bench and the reg bench's gear share. They run first in `make test`.
 
 The specification asks for two kit rules (LU.b, the substrate ties within 20 um of N+ outside a

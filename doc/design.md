@@ -144,8 +144,9 @@ in weak subthreshold at 85 C. The S6 of M4 is 4 um by 0.75 um and that of M2 3 u
 narrow because its gate is charged from vhh in every 3x clock, and a lower vhh raises M4's
 leakage. M4's length is the shortest that holds, because it slows M4's turn-on and leaves more
 of the 2x delivery to land after the comparator's clock rises (bootsw figure m4_ckc_v, 0.069 to
-0.081 V at tt, about 0.1 pC). A copy of a held-off switch with d at 2 vdd draws under 30 nA
-from d at every corner (bootsw bench, rows r21_hold_m4 and r21_hold_m2).
+0.078 V at tt in the whole run of commit 0666b21, about 0.1 pC). A copy of a held-off switch
+with d at 2 vdd draws at most 30.5 nA from d at any corner in that run (bootsw bench, rows
+r21_hold_m4 and r21_hold_m2).
 
 ### Decision timing
 

@@ -515,4 +515,5 @@ Each note: symptom, cause, fix. Figures name the run that showed them.
   the held S6 (4 um by 0.5 um) sat in weak subthreshold at 85 C. A wider S6 leaked more than in
   proportion, and a wider S6 in M2 pulled vhh lower and raised M4's leakage.
 - Fix: S6 of M4 at 4 um by 0.75 um and of M2 at 3 um by 0.8 um, in the schematic and the drawn
-  core: 28.6 and 24.9 nA at ff_hot.
+  core: 28.6 and 24.9 nA at ff_hot in the first bench run, 30.5 and 25.8 nA in the whole run of
+  commit 0666b21.
