@@ -169,6 +169,9 @@ are longer than on an idle machine.
 | all | 194 | 454.7 | |
 
 The whole run took 69 min 38 s and is far over its budget (pending: runtime, with the attempts).
+A second whole run, of commit f002596 on the same 8 cores with nothing else running, gave the same
+verdicts and printed 294.9 core-minutes in 48 min 0 s (reg 95.9, ripple 46.9, rail 48.8, plain
+10.0, model 17.0, planted faults 44.9).
 The gear doubled the rail's devices, and the four rail-level benches (reg, ripple, rail, plain)
 now take about 330 of the 455 core-minutes. This machine ran the unchanged reg run of commit
 6a4d574 (tt, 50 uA) in 382.7 s, against 322 s on the machine of the review, so the 180
