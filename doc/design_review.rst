@@ -249,6 +249,12 @@ specification, the plan and the netlists, by first-order arithmetic and short ru
      - None taken: the response to a shortfall is one clock later; overstress is unaffected.
      - rail bench load steps and supply step to 1.08 V: rows gear_band_low and
        gear_band_high.
+   * - D1
+     - The datasheet counted a pd pulse as regulation, called power-down current leakage at any
+       supply, and gave no pd rule for power-up.
+     - medium
+     - Datasheet rows and text corrected.
+     - None; the reset test applies pd pulses only.
 
 Status of the gear's findings in the whole run of commit 0666b21:
 

@@ -30,7 +30,7 @@ allows.
 | vss | ground | 0 V | ground and substrate |
 | clk | input | 0/vdd, 20 MHz | clock, from a core clock buffer |
 | vref | input | 1.0 V | reference, high impedance (filtered inside the rail) |
-| pd | input | 0/vdd | power-down, active high |
+| pd | input | 0/vdd | power-down, active high, and the controller's only reset: hold high while vdd comes up, release only once vdd is inside 1.08-1.32 V |
 | vout | output | 2.0 V | the rail, 5-50 uA, 100 pF load |
 | ready | output | 0/vdd | high once the output is in regulation, until pd |
 
@@ -73,9 +73,9 @@ cells out. The gear column gives the gear each figure ran in: at 50 uA tt and ff
 | efficiency | 5 uA, controller as RTL | as mean output at 5 uA | 19.5 (ff_hot) | 25.3 | 30.6 (ss_cold) | | extracted |
 | supply current | 50 uA, controller's cells counted | 2x | | 173.0 | | at most 360 uA | extracted |
 | supply current | 5 uA, controller as RTL | as mean output at 5 uA | 32.0 (tt) | 32.0 | 42.9 (ff_hot) | | extracted |
-| supply current, power-down | pd high | | 0.94 (tt) | 0.94 | 4.42 (ss_hot) | | extracted |
+| supply current, power-down | pd high, 1.08 V supply, 1-2 us after pd rises | | 0.94 (tt) | 0.94 | 4.42 (ss_hot) | | extracted |
 | start-up time | pd falling to inside the band, 50 uA, 1.08 V, -20 C | 3x | | | 2.36 | at most 10 us | extracted |
-| output through gear changes | 1.08 <-> 1.32 V supply steps, 5 <-> 50 uA load steps, a 60 ns pd pulse | both | 1.9834 (tt) | | 2.0345 (ss_hot) | 1.95 to 2.05 V | extracted |
+| output through gear changes | 1.08 <-> 1.32 V supply steps, 5 <-> 50 uA load steps | both | 1.9834 (tt) | | 2.0345 (ss_hot) | 1.95 to 2.05 V | extracted |
 | largest terminal voltage, any device | start-up, load and supply steps, pd pulse, power-down | both | 3.011 | 3.062 | 3.066 | at most 3.3 V | extracted |
 | largest terminal voltage, thin oxide | same | both | 1.448 | 1.479 | 1.509 | at most 1.45 V (missed) | extracted |
 | comparator offset | mean -/+ 3 sigma, 50 samples | | -8.88 | | +7.72 | within +-12 mV | schematic |
@@ -147,6 +147,12 @@ settle (the ripple bench at ff_hot with its waveforms saved, commit 1d29979).
 
 ## Start-up and power-down
 
+pd is the controller's only reset, and its flops come up in no known state, so pd must be held
+high while vdd comes up and released only once vdd is inside 1.08-1.32 V. A power-up with pd low
+can leave ready set before any sample has been seen. ready stops the clock of the start-up flops,
+so that state never clears: the controller fires no shot and holds ready high while vout stays at
+0 V. A rail with pd tied low can come up dead on some chips.
+
 When pd falls, the controller holds every shot for 16 clocks while an NMOS bypass with a
 bootstrapped gate brings vout to within a few mV of vdd (bypass_gap above), so no switch sees
 more than its rating with the output near 0 V. The bypass is enabled only once vout has been seen
@@ -158,9 +164,16 @@ pd.
 When pd rises, every phase goes low and every bootstrap is released, the gear returns to 3x, the
 clock of the comparator and of the controller stops, and the divider's discharge switch empties
 the output.
-The rail then draws leakage only (idd_pd_ua above). pd may be asserted or released at any point
-of the clock; the reset test checks the controller for unknown outputs through pd pulses of every
-length and phase.
+At 1.08 V the rail then draws the power-down current in the table. At a higher supply and
+temperature the body diodes of M1 and M4 conduct from vdd into the discharged output: n1 of each
+slice floats, M1's p-well, tied to vdd, forward-biases into n1, and M4's p-well, on n1, into
+vout. The power-down current is then several times the table's figure and does not decay.
+
+A pd pulse of any length is a power-down. The discharge switch draws the output down while pd is
+high, and the rail restarts through the 16-clock hold, in which no shot is fired, so the output
+can fall out of the band and is held inside it again only once ready has risen. pd may be asserted
+or released at any point of the clock; the reset test checks the controller for unknown outputs
+through pd pulses of every length and phase.
 
 ## Curves
 
