@@ -253,7 +253,7 @@ specification, the plan and the netlists, by first-order arithmetic and short ru
      - The datasheet counted a pd pulse as regulation, called power-down current leakage at any
        supply, and gave no pd rule for power-up.
      - medium
-     - Datasheet rows and text corrected.
+     - Datasheet rows and text corrected; closed.
      - None; the reset test applies pd pulses only.
 
 Status of the gear's findings in the whole run of commit 0666b21:

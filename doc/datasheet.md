@@ -156,7 +156,8 @@ so that state never clears: the controller fires no shot and holds ready high wh
 When pd falls, the controller holds every shot for 16 clocks while an NMOS bypass with a
 bootstrapped gate brings vout to within a few mV of vdd (bypass_gap above), so no switch sees
 more than its rating with the output near 0 V. The bypass is enabled only once vout has been seen
-below vdd, so a short pd pulse in regulation does not discharge vout into the supply. The rail
+below vdd, so after a short pd pulse, with vout still above vdd, it does not conduct vout into
+the supply. The rail
 starts in 3x, both slices fire until the first high sample, and ready rises eight clocks after
 it. If the supply comparison allows 2x, the gear changes to 2x with ready. ready stays high until
 pd.
